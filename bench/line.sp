@@ -1,0 +1,24 @@
+* line: line sensitivity of vref from 1.6 to 2.0 V at the trimmed code
+
+.include $ROOT/bench/fixtures.spice
+.include $ROOT/spice/wander_volt.spice
+
+vdd vdd_src 0 {vdd}
+rdd vdd_src vdd 10
+vsel sel 0 13
+vtest_en test_en_level 0 0
+vtest_sel test_sel_level 0 0
+vforce force 0 0.7
+xfix vdd sel test_en_level test_sel_level force vref cmp reference_fixture
+
+.control
+set num_threads=1
+option numdgt=7
+
+* code search at the corner's supply, then 1.6 to 2.0 V at every code
+dc vsel 0 63 1
+wrdata vref_code.txt v(vref)
+dc vdd 1.6 2.0 0.1 vsel 0 63 1
+wrdata vref_supply.txt v(vref) v(sel)
+.endc
+.end

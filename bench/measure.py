@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+
+CODES = 64
+BITS = 6
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WRDATA FILES
+
+def read_columns(path, columns):
+    """Rows of an ngspice wrdata file, which holds a scale and a value for each vector."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * columns:
+                raise MeasureError(f"{path}:{number}: expected {2 * columns} fields, found {len(fields)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
+            rows.append([values[0]] + values[1::2])
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return rows
+
+
+# TRIM SEARCH
+
+def sar_pick(vref_by_code, target, offset=0.0):
+    """Code that the search finds: a bit is cleared when the comparator sees vref above target + offset."""
+    if len(vref_by_code) != CODES:
+        raise MeasureError(f"expected {CODES} codes, found {len(vref_by_code)}")
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        if not vref_by_code[trial] - target > offset:
+            code = trial
+    return code
+
+
+def trip_offset(ref_levels, outputs, signal, threshold):
+    """Input offset of a comparator whose ref input was stepped past a fixed signal: trip point minus signal."""
+    if len(ref_levels) != len(outputs) or len(ref_levels) < 2:
+        raise MeasureError("offset sweep too short")
+    for k in range(1, len(ref_levels)):
+        before, after = outputs[k - 1] - threshold, outputs[k] - threshold
+        if before * after <= 0 and before != after:
+            fraction = before / (before - after)
+            trip = ref_levels[k - 1] + fraction * (ref_levels[k] - ref_levels[k - 1])
+            return signal - trip
+    raise MeasureError("the comparator never switched over the offset sweep")
+
+
+# SWEEP FIGURES
+
+def box_ppm_per_c(temperatures, values):
+    """Box temperature coefficient about the mean value."""
+    if len(values) < 2 or max(temperatures) == min(temperatures):
+        raise MeasureError("temperature sweep too short")
+    mean = sum(values) / len(values)
+    return (max(values) - min(values)) / (mean * (max(temperatures) - min(temperatures))) * 1e6
+
+
+def line_pct_per_v(supplies, values):
+    """Line sensitivity as the spread over the supply range, about the mean value."""
+    if len(values) < 2 or max(supplies) == min(supplies):
+        raise MeasureError("supply sweep too short")
+    mean = sum(values) / len(values)
+    return (max(values) - min(values)) / (mean * (max(supplies) - min(supplies))) * 100
+
+
+def settle_time(times, values, tolerance, final=None):
+    """First time after which the value stays within tolerance (a fraction) of its final value."""
+    if len(times) < 2:
+        raise MeasureError("waveform too short")
+    if final is None:
+        final = values[-1]
+    band = abs(final) * tolerance
+    settled = None
+    for time, value in zip(times, values):
+        if abs(value - final) > band:
+            settled = None
+        elif settled is None:
+            settled = time
+    if settled is None or settled >= times[-1]:
+        raise MeasureError("never settled within the run")
+    return settled
+
+
+# BENCH POSTS
+
+def split_by_code(rows):
+    """Group (x, code, value) rows of a nested sweep by the outer code."""
+    groups = {}
+    for row in rows:
+        groups.setdefault(int(round(row[1])), []).append(row)
+    if sorted(groups) != list(range(CODES)):
+        raise MeasureError("sweep does not cover codes 0 to 63")
+    return groups
+
+
+def post_trim_dc(folder, target):
+    test_on = [row[1] for row in read_columns(os.path.join(folder, "vref_test_on.txt"), 1)]
+    test_off = [row[1] for row in read_columns(os.path.join(folder, "vref_test_off.txt"), 1)]
+    sweep = read_columns(os.path.join(folder, "offset.txt"), 2)
+    supply = float(os.environ["SIGNOFF_VDD"])
+    signal = sweep[0][2]
+    offset = trip_offset([row[0] for row in sweep], [row[1] for row in sweep], signal, supply / 2)
+    code = sar_pick(test_on, target, offset)
+    print(f"offset_mv = {offset * 1e3:.4f}")
+    print(f"code = {code}")
+    print(f"saturated = {int(code in (0, CODES - 1))}")
+    if code in (0, CODES - 1):
+        print(f"trim code {code} is at the end of the range: saturated")
+    print(f"vref_trimmed_v = {test_off[code]:.6f}")
+
+
+def trimmed_sweep(folder, search_file, sweep_file, target):
+    """Code picked from a code sweep, and the (x, vref) sweep at that code."""
+    search = read_columns(os.path.join(folder, search_file), 2 if search_file.endswith("27c.txt") else 1)
+    vref_by_code = [row[1] for row in search]
+    code = sar_pick(vref_by_code, target)
+    groups = split_by_code([[row[0], row[2], row[1]] for row in read_columns(os.path.join(folder, sweep_file), 2)])
+    points = [(row[0], row[2]) for row in groups[code]]
+    return code, [x for x, _ in points], [v for _, v in points]
+
+
+def post_tc(folder, target):
+    code, temperatures, values = trimmed_sweep(folder, "vref_27c.txt", "vref_temp.txt", target)
+    print(f"code = {code}")
+    print(f"vref_min_v = {min(values):.6f}")
+    print(f"vref_max_v = {max(values):.6f}")
+    print(f"tc_box_ppm = {box_ppm_per_c(temperatures, values):.3f}")
+
+
+def post_line(folder, target):
+    code, supplies, values = trimmed_sweep(folder, "vref_code.txt", "vref_supply.txt", target)
+    print(f"code = {code}")
+    print(f"ls_pct_per_v = {line_pct_per_v(supplies, values):.5f}")
+
+
+def post_startup(folder, tolerance):
+    rows = read_columns(os.path.join(folder, "vref_start.txt"), 1)
+    times, values = [row[0] for row in rows], [row[1] for row in rows]
+    tail = [value for time, value in zip(times, values) if time >= times[-1] * 0.9]
+    if max(tail) - min(tail) > abs(values[-1]) * tolerance / 10:
+        raise MeasureError("vref still moving over the last tenth of the run")
+    print(f"vref_final_v = {values[-1]:.6f}")
+    print(f"settle_ms = {settle_time(times, values, tolerance) * 1e3:.4f}")
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    posts = {"trim_dc": post_trim_dc, "tc": post_tc, "line": post_line, "startup": post_startup}
+    if len(argv) != 3 or argv[1] not in posts:
+        print(f"usage: measure.py {'|'.join(posts)} VALUE", file=sys.stderr)
+        return 2
+    try:
+        posts[argv[1]](folder, float(argv[2]))
+    except (MeasureError, OSError, ValueError, IndexError, KeyError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,38 @@
+* psr: supply rejection from vdd to vfilt at 100 kHz
+
+.include $ROOT/bench/fixtures.spice
+.include $ROOT/spice/wander_volt.spice
+
+vdd vdd_src 0 {vdd} ac 1
+rdd vdd_src vdd 10
+vsel sel 0 13
+vtest_en test_en_level 0 0
+vtest_sel test_sel_level 0 0
+vforce force 0 0.7
+xfix vdd sel test_en_level test_sel_level force vref cmp reference_fixture
+
+.control
+set num_threads=1
+let vdd_level = @vdd[dc]
+
+* normal mode
+ac dec 20 1k 1meg
+meas ac gain_filt find vdb(xfix.xtop.vfilt) at=100k
+meas ac gain_core find vdb(xfix.xtop.vcore) at=100k
+if gain_filt > 0 or gain_core > 0
+  echo "psr: supply gain above 0 dB"
+  quit 1
+end
+let psr_100k_db = -gain_filt
+let psr_core_100k_db = -gain_core
+echo "psr_100k_db = $&psr_100k_db"
+echo "psr_core_100k_db = $&psr_core_100k_db"
+
+* filter shorted by the test-mode bypass: the share of the vcore capacitance
+alter vtest_en dc = $&vdd_level
+ac dec 20 1k 1meg
+meas ac gain_bypass find vdb(xfix.xtop.vfilt) at=100k
+let psr_bypass_100k_db = -gain_bypass
+echo "psr_bypass_100k_db = $&psr_bypass_100k_db"
+.endc
+.end

@@ -1,0 +1,34 @@
+* trim_dc: vref against code, comparator offset, and the code the search picks
+
+.include $ROOT/bench/fixtures.spice
+.include $ROOT/spice/wander_volt.spice
+
+vdd vdd_src 0 {vdd}
+rdd vdd_src vdd 10
+vsel sel 0 13
+vtest_en test_en_level 0 {vdd}
+vtest_sel test_sel_level 0 0
+vforce force 0 0.7
+xfix vdd sel test_en_level test_sel_level force vref cmp reference_fixture
+
+.control
+set num_threads=1
+let vdd_level = @vdd[dc]
+option numdgt=7
+
+* vref against code, in test mode and in normal mode
+dc vsel 0 63 1
+wrdata vref_test_on.txt v(vref)
+alter vtest_en dc = 0
+dc vsel 0 63 1
+wrdata vref_test_off.txt v(vref)
+
+* comparator offset at code 13, with atest stepped past vref
+alter vtest_en dc = $&vdd_level
+op
+let start = v(xfix.xtop.sig) - 0.012
+let stop = v(xfix.xtop.sig) + 0.012
+dc vforce $&start $&stop 0.1m
+wrdata offset.txt v(cmp) v(xfix.xtop.sig)
+.endc
+.end
