@@ -1,25 +1,50 @@
 # wander-volt build and checks
 
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+PYTEST_VERSION ?= 9.2.0
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl clean
+# Icarus 13 in /usr/local/bin matches ngspice's d_cosim library; /usr/bin has an older one
+export PATH := /usr/local/bin:$(PATH)
+
+.PHONY: all netlists rtl schematics search signoff test pytest clean
 
 all: netlists rtl
 
 netlists: $(NETLISTS)
-
-rtl: build/rtl/search_top.vvp
-
-build/rtl/search_top.vvp: rtl/build_vvp.sh $(wildcard rtl/*.sv) bench/tester.sv bench/search_top.sv
-	sh rtl/build_vvp.sh build/rtl
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/spice/%.spice: xschem/%.sch
 	@mkdir -p build/spice $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/spice $<
 	@test -s $@
+
+# The schematics and the core bench are typed out by their scripts
+schematics:
+	cd xschem && for script in gen_*.py; do $(PYTHON) $$script || exit 1; done
+	$(PYTHON) bench/gen_core_bench.py
+
+rtl: build/rtl/search_top.vvp
+
+build/rtl/search_top.vvp: rtl/build_vvp.sh $(wildcard rtl/*.sv) bench/tester.sv bench/search_top.sv
+	sh rtl/build_vvp.sh build/rtl
+
+search: all
+	signoff sim signoff/wander_volt.toml search --corner tt
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+pytest:
+	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest==$(PYTEST_VERSION)
+
+test: pytest all
+	$(PYTHON) -m pytest tests
 
 clean:
 	rm -rf build

@@ -111,7 +111,7 @@ foreach lpv 0.4 0.45 0.55 0.65 0.8
         dc temp 0 70 35
         let slope = (v(vsw)[2] - v(vsw)[0]) / 70
         let v27 = v(vsw)[1]
-        if $slope_old * slope < 0
+        if $slope_old * slope lt 0
           let frac = $slope_old / ($slope_old - slope)
           let vz = $v_old + frac * (v27 - $v_old)
           let wz = $w_old + frac * ($wpv - $w_old)
@@ -151,7 +151,7 @@ foreach code 9 10 11 12 13 14 15 16 17 18
     set core_na = $&core_na
   end
   if $found = 0
-    if $slope_old * slope < 0
+    if $slope_old * slope lt 0
       let frac = $slope_old / ($slope_old - slope)
       let ztc_code = $code - 1 + frac
       let ztc_v = $v_old + frac * (v27 - $v_old)

@@ -64,6 +64,13 @@ def trip_offset(ref_levels, outputs, signal, threshold):
     raise MeasureError("the comparator never switched over the offset sweep")
 
 
+def largest_step(vref_by_code):
+    """Largest rise of vref from one code to the next."""
+    if len(vref_by_code) < 2:
+        raise MeasureError("code sweep too short")
+    return max(upper - lower for lower, upper in zip(vref_by_code, vref_by_code[1:]))
+
+
 # SWEEP FIGURES
 
 def box_ppm_per_c(temperatures, values):
@@ -126,11 +133,12 @@ def post_trim_dc(folder, target):
     if code in (0, CODES - 1):
         print(f"trim code {code} is at the end of the range: saturated")
     print(f"vref_trimmed_v = {test_off[code]:.6f}")
+    print(f"max_step_pct = {largest_step(test_off) / target * 100:.4f}")
 
 
-def trimmed_sweep(folder, search_file, sweep_file, target):
+def trimmed_sweep(folder, search_file, search_columns, sweep_file, target):
     """Code picked from a code sweep, and the (x, vref) sweep at that code."""
-    search = read_columns(os.path.join(folder, search_file), 2 if search_file.endswith("27c.txt") else 1)
+    search = read_columns(os.path.join(folder, search_file), search_columns)
     vref_by_code = [row[1] for row in search]
     code = sar_pick(vref_by_code, target)
     groups = split_by_code([[row[0], row[2], row[1]] for row in read_columns(os.path.join(folder, sweep_file), 2)])
@@ -139,7 +147,7 @@ def trimmed_sweep(folder, search_file, sweep_file, target):
 
 
 def post_tc(folder, target):
-    code, temperatures, values = trimmed_sweep(folder, "vref_27c.txt", "vref_temp.txt", target)
+    code, temperatures, values = trimmed_sweep(folder, "vref_27c.txt", 2, "vref_temp.txt", target)
     print(f"code = {code}")
     print(f"vref_min_v = {min(values):.6f}")
     print(f"vref_max_v = {max(values):.6f}")
@@ -147,7 +155,7 @@ def post_tc(folder, target):
 
 
 def post_line(folder, target):
-    code, supplies, values = trimmed_sweep(folder, "vref_code.txt", "vref_supply.txt", target)
+    code, supplies, values = trimmed_sweep(folder, "vref_code.txt", 1, "vref_supply.txt", target)
     print(f"code = {code}")
     print(f"ls_pct_per_v = {line_pct_per_v(supplies, values):.5f}")
 

@@ -19,7 +19,7 @@ let vdd_level = @vdd[dc]
 ac dec 20 1k 1meg
 meas ac gain_filt find vdb(xfix.xtop.vfilt) at=100k
 meas ac gain_core find vdb(xfix.xtop.vcore) at=100k
-if gain_filt > 0 or gain_core > 0
+if gain_filt gt 0 or gain_core gt 0
   echo "psr: supply gain above 0 dB"
   quit 1
 end

@@ -55,8 +55,8 @@ foreach bit 0 1 2 3 4 5
   let read_code = read_code + (trim_bit gt 0.9) * 2^$bit
 end
 meas tran vref_late find v(vref) at=10.0m
-meas tran vref_trimmed_v find v(vref) at=10.5m
-let drift = abs(vref_trimmed_v - vref_late)
+meas tran vref_end find v(vref) at=10.5m
+let drift = abs(vref_end - vref_late)
 if drift gt 0.35m
   echo "search: vref still moving at the end of the run"
   quit 1
@@ -67,6 +67,6 @@ echo "sar_code = $&sar_code"
 echo "code = $&read_code"
 echo "done_at_ms = $&done_ms"
 echo "test_off_at_ms = $&test_off_ms"
-echo "vref_trimmed_v = $&vref_trimmed_v"
+echo "vref_trimmed_v = $&vref_end"
 .endc
 .end

@@ -1,0 +1,29 @@
+* idd: supply current with test mode off, code 63
+
+.include $ROOT/bench/fixtures.spice
+.include $ROOT/spice/wander_volt.spice
+
+vdd vdd_src 0 pwl(0 0 100u {vdd})
+rdd vdd_src vdd 10
+vsel sel 0 63
+vtest_en test_en_level 0 0
+vtest_sel test_sel_level 0 0
+vforce force 0 0.7
+xfix vdd sel test_en_level test_sel_level force vref cmp reference_fixture
+
+.control
+set num_threads=1
+
+* The start-up kick and the core's start have died away by 4 ms.
+tran 2u 5m 0 5u uic
+meas tran idd_a avg i(vdd) from=4m to=5m
+meas tran idd_early avg i(vdd) from=3m to=4m
+let idd_off_ua = -idd_a * 1e6
+let drift = abs(idd_a - idd_early) / abs(idd_a)
+if drift gt 0.02
+  echo "idd: supply current still moving at 4 ms"
+  quit 1
+end
+echo "idd_off_ua = $&idd_off_ua"
+.endc
+.end

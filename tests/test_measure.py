@@ -1,0 +1,235 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def write_pairs(path, columns):
+    """Write rows in wrdata's layout: a scale and a value for each vector."""
+    with open(path, "w") as handle:
+        for row in columns:
+            scale, values = row[0], row[1:]
+            handle.write(" ".join(f"{scale:.9e} {value:.9e}" for value in values) + "\n")
+
+
+def linear_codes(start=0.66, step=0.0013):
+    return [start + step * code for code in range(64)]
+
+
+# WRDATA FILES
+
+def test_read_columns_known(tmp_path):
+    path = tmp_path / "v.txt"
+    write_pairs(path, [[0.0, 1.0, 2.0], [1.0, 3.0, 4.0]])
+    assert measure.read_columns(str(path), 2) == [[0.0, 1.0, 2.0], [1.0, 3.0, 4.0]]
+
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+@pytest.mark.parametrize("name", ["wrdata_truncated.txt", "wrdata_error_text.txt"])
+def test_read_columns_cases(name):
+    with pytest.raises(MeasureError):
+        measure.read_columns(os.path.join(CASES, name), 1)
+
+
+def test_read_columns_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(tmp_path / "none.txt"), 1)
+
+
+@pytest.mark.parametrize("text", ["", "0 1 2\n", "0 nan\n", "0 x\n", "1e-3 0.7 2e-3\n"])
+def test_read_columns_garbled(tmp_path, text):
+    path = tmp_path / "v.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(path), 1)
+
+
+# TRIM SEARCH
+
+def test_sar_pick_known():
+    # 0.66 + 30 * 1.3 mV = 0.699 V is the last code at or below 0.700 V
+    assert measure.sar_pick(linear_codes(), 0.700) == 30
+
+
+def test_sar_pick_offset_sign():
+    # a comparator that trips 2 mV high lets the search climb to 0.7016 V
+    assert measure.sar_pick(linear_codes(), 0.700, offset=0.002) == 32
+    assert measure.sar_pick(linear_codes(), 0.700, offset=-0.002) == 29
+
+
+def test_sar_pick_ends():
+    assert measure.sar_pick(linear_codes(), 0.5) == 0
+    assert measure.sar_pick(linear_codes(), 0.9) == 63
+
+
+def test_sar_pick_wrong_length():
+    with pytest.raises(MeasureError):
+        measure.sar_pick(linear_codes()[:32], 0.700)
+
+
+def test_trip_offset_known():
+    refs = [0.690 + 0.0001 * k for k in range(201)]
+    outputs = [1.8 if ref < 0.6990 else 0.0 for ref in refs]
+    assert measure.trip_offset(refs, outputs, 0.700, 0.9) == pytest.approx(0.001, abs=1e-4)
+    outputs = [1.8 if ref < 0.7015 else 0.0 for ref in refs]
+    assert measure.trip_offset(refs, outputs, 0.700, 0.9) == pytest.approx(-0.0015, abs=1e-4)
+
+
+def test_trip_offset_never_switches():
+    with pytest.raises(MeasureError):
+        measure.trip_offset([0.69, 0.70, 0.71], [1.8, 1.8, 1.8], 0.700, 0.9)
+
+
+def test_largest_step_both_orders():
+    codes = linear_codes()
+    codes[40] += 0.004
+    assert measure.largest_step(codes) == pytest.approx(0.0053)
+    codes = linear_codes()
+    codes[10] += 0.002
+    codes[50] += 0.004
+    assert measure.largest_step(codes) == pytest.approx(0.0053)
+    codes = linear_codes()
+    codes[50] += 0.002
+    codes[10] += 0.004
+    assert measure.largest_step(codes) == pytest.approx(0.0053)
+
+
+# SWEEP FIGURES
+
+def test_box_tc_known_and_order():
+    temperatures = [0, 35, 70]
+    # 0.7 mV over 70 C on 0.7 V is 14.3 ppm/C
+    assert measure.box_ppm_per_c(temperatures, [0.7000, 0.7007, 0.7000]) == pytest.approx(14.28, rel=1e-3)
+    assert measure.box_ppm_per_c(temperatures, [0.7007, 0.7000, 0.7007]) == pytest.approx(14.27, rel=1e-3)
+
+
+def test_line_known():
+    assert measure.line_pct_per_v([1.6, 1.8, 2.0], [0.6993, 0.7000, 0.7007]) == pytest.approx(0.5, rel=1e-3)
+    assert measure.line_pct_per_v([1.6, 1.8, 2.0], [0.7007, 0.7000, 0.6993]) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_sweeps_too_short():
+    with pytest.raises(MeasureError):
+        measure.box_ppm_per_c([27], [0.7])
+    with pytest.raises(MeasureError):
+        measure.line_pct_per_v([1.8, 1.8], [0.7, 0.7])
+
+
+def test_settle_time_exponential():
+    tau = 1e-4
+    times = [k * 1e-6 for k in range(3001)]
+    values = [0.7 * (1 - math.exp(-time / tau)) for time in times]
+    # 1% of the final value is reached after tau ln(100)
+    assert measure.settle_time(times, values, 0.01, final=0.7) == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_settle_time_overshoot():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    values = [0.0, 0.703, 0.72, 0.7005, 0.7, 0.7]
+    assert measure.settle_time(times, values, 0.01) == 3.0
+
+
+def test_settle_time_never():
+    with pytest.raises(MeasureError):
+        measure.settle_time([0.0, 1.0, 2.0], [0.0, 0.3, 0.7], 0.01, final=0.8)
+
+
+# BENCH POSTS
+
+def trim_dc_files(folder, offset):
+    codes = linear_codes()
+    write_pairs(os.path.join(folder, "vref_test_on.txt"), [[code, value] for code, value in enumerate(codes)])
+    write_pairs(os.path.join(folder, "vref_test_off.txt"), [[code, value + 0.0001] for code, value in enumerate(codes)])
+    refs = [0.6895 + 0.0001 * k for k in range(121)]
+    write_pairs(os.path.join(folder, "offset.txt"),
+                [[ref, 1.8 if ref < 0.6955 - offset else 0.0, 0.6955] for ref in refs])
+
+
+def test_post_trim_dc(tmp_path, monkeypatch, capsys):
+    trim_dc_files(str(tmp_path), 0.002)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "trim_dc", "0.700"]) == 0
+    printed = capsys.readouterr().out
+    assert "offset_mv = 2.0" in printed
+    assert "code = 32" in printed
+    assert "saturated = 0" in printed
+    assert "vref_trimmed_v = 0.701700" in printed
+    assert "max_step_pct = 0.1857" in printed
+
+
+def test_post_trim_dc_saturated(tmp_path, monkeypatch, capsys):
+    trim_dc_files(str(tmp_path), 0.0)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "trim_dc", "0.95"]) == 0
+    assert "saturated = 1" in capsys.readouterr().out
+
+
+def test_post_missing_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for post in ["trim_dc", "tc", "line", "startup"]:
+        assert measure.main(["measure.py", post, "0.700"]) == 1
+
+
+def test_post_unknown():
+    assert measure.main(["measure.py", "nothing", "0.700"]) == 2
+
+
+def test_post_tc(tmp_path, monkeypatch, capsys):
+    codes = linear_codes()
+    write_pairs(tmp_path / "vref_27c.txt", [[27, value, code] for code, value in enumerate(codes)])
+    rows = []
+    for code, value in enumerate(codes):
+        for temperature in range(0, 71, 10):
+            # code 30 bows by 0.7 mV over the range, every other code by twice as much
+            bow = (0.0007 if code == 30 else 0.0014) * (1 - ((temperature - 35) / 35) ** 2)
+            rows.append([temperature, value + bow, code])
+    write_pairs(tmp_path / "vref_temp.txt", rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "tc", "0.700"]) == 0
+    printed = capsys.readouterr().out
+    assert "code = 30" in printed
+    figure = float(printed.split("tc_box_ppm = ")[1].split()[0])
+    assert figure == pytest.approx(0.0007 * 48 / 49 / 0.6994 / 70 * 1e6, rel=0.01)
+
+
+def test_post_line(tmp_path, monkeypatch, capsys):
+    codes = linear_codes()
+    write_pairs(tmp_path / "vref_code.txt", [[code, value] for code, value in enumerate(codes)])
+    rows = []
+    for code, value in enumerate(codes):
+        for supply in [1.6, 1.7, 1.8, 1.9, 2.0]:
+            rows.append([supply, value + 0.0035 * (supply - 1.8) * (1 if code == 30 else 2), code])
+    write_pairs(tmp_path / "vref_supply.txt", rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "line", "0.700"]) == 0
+    printed = capsys.readouterr().out
+    assert "code = 30" in printed
+    assert float(printed.split("ls_pct_per_v = ")[1].split()[0]) == pytest.approx(0.0035 / 0.699 * 100, rel=1e-3)
+
+
+def test_post_startup(tmp_path, monkeypatch, capsys):
+    tau = 2e-4
+    times = [k * 1e-5 for k in range(601)]
+    write_pairs(tmp_path / "vref_start.txt", [[time, 0.7 * (1 - math.exp(-time / tau))] for time in times])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "startup", "0.01"]) == 0
+    printed = capsys.readouterr().out
+    assert float(printed.split("settle_ms = ")[1].split()[0]) == pytest.approx(tau * math.log(100) * 1e3, rel=0.02)
+
+
+def test_post_startup_still_moving(tmp_path, monkeypatch):
+    times = [k * 1e-5 for k in range(601)]
+    write_pairs(tmp_path / "vref_start.txt", [[time, 0.1 + 100 * time] for time in times])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "startup", "0.01"]) == 1
