@@ -3,6 +3,7 @@
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PYTEST_VERSION ?= 9.2.0
+VENV := .venv
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -40,11 +41,15 @@ signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-pytest:
-	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest==$(PYTEST_VERSION)
+# pytest goes into a virtual environment of the project's, since the system Python is externally managed
+pytest: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet pytest==$(PYTEST_VERSION)
 
 test: pytest all
-	$(PYTHON) -m pytest tests
+	$(VENV)/bin/python -m pytest tests
 
 clean:
 	rm -rf build
