@@ -1,5 +1,3 @@
-* Bench fixtures of wander-volt
-
 * CODE DRIVER
 * Drives code0..code5 from the integer on node sel, as the trim logic's
 * outputs would, through a standard cell's output resistance. A DC sweep of

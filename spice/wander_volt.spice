@@ -1,5 +1,3 @@
-* wander-volt analog top level
-
 * The analog blocks of wander-volt as the trim logic sees them: code0..code5
 * come from the logic's code outputs, and cmp goes back to it. Wire loads
 * are estimates for a block of about 150 um by 100 um.

@@ -19,7 +19,8 @@ def tool(name):
 
 def compile_bench(folder, top, sources):
     out = folder / f"{top}.vvp"
-    run = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(out), *map(str, sources)],
+    run = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-I", str(ROOT / "tests" / "rtl"), "-s", top, "-o", str(out),
+                          *map(str, sources)],
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
     return out

@@ -21,16 +21,7 @@ module tb_search_top;
 
     assign cmp = code > target;
 
-    int checks = 0;
-    int failures = 0;
-
-    task automatic check(input bit ok, input string what);
-        checks++;
-        if (!ok) begin
-            failures++;
-            $display("FAIL %s at %0t", what, $time);
-        end
-    endtask
+    `include "checks.svh"
 
     // One run of the tester, with its default release or +release_ns=.
     initial begin

@@ -43,17 +43,8 @@ module tb_trim_logic;
                  override == 3 ? toggle : cmp_model;
 
     // CHECKS
-    int checks = 0;
-    int failures = 0;
+    `include "checks.svh"
     logic reset_seen = 1'b0;
-
-    task automatic check(input bit ok, input string what);
-        checks++;
-        if (!ok) begin
-            failures++;
-            $display("FAIL %s at %0t", what, $time);
-        end
-    endtask
 
     // Icarus 13 returns 1 from $isunknown on a concatenation, so the reduction is used.
     always @(negedge rst_n) #1 reset_seen = 1'b1;

@@ -40,7 +40,10 @@ comes from an extracted layout or from a model yet.
 | Supply rejection at 100 kHz at vfilt | at least 30 dB | 33.3 dB | 33.3 dB (tt) | met on the schematic, extracted core not drawn |
 | Buffer phase margin into 10 pF, mux off and on | at least 45 deg | 65.6 deg | 63.3 deg (fast) | met |
 | Settling to 1% after a 100 us supply ramp | at most 2 ms | 0.14 ms | 1.32 ms (slow) | met |
-| Largest code step, 30 mismatch samples | at most 1.09 % | 0.76 to 0.85 % | tt only | met |
+| Largest code step, 30 mismatch samples (project row) | at most 1.09 % | 0.76 to 0.85 % | tt only | met |
+| Zero-TC point of the core at code 13 (project row) | 0.690 to 0.710 V | 0.6997 V | tt only | met |
+| Buffer settling after the ramp (project row) | at most 500 us | 114 us | 211 us (slow) | met |
+| Comparator output, test mode off (project row) | at most 0.18 V | 0.07 uV | 0.23 uV (fast) | met |
 | Model against transistors | at most 0.5 % | | | not built |
 | Logic bench, reset test, flow slack and routing | | | | not built |
 
