@@ -11,8 +11,8 @@ HEAD = """* core: zero-TC point of vcore against load and native lengths
 
 * LENGTH SWEEP
 * Code 13 (18 native units, each its own instance) into one load, with the
-* 50 units that are off at code 13 on the same node, since their junctions
-* leak from vcore. For each pair of lengths the load width is stepped until
+* 50 units that are off at code 13 on the same node, since they load vcore
+* and move its zero-TC point. For each pair of lengths the load width is stepped until
 * the slope of vcore over 0 to 70 C changes sign, and vcore at 35 C is
 * interpolated there. The load width is given as a multiple of the unit's.
 .param wu=30 lnat=1.8 lp=0.4 ratio=2.18

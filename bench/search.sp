@@ -23,7 +23,7 @@ cload vref 0 10p
 * LOGIC AND TESTER PROGRAM
 * One Icarus design holds the trim logic and the tester's program, since
 * ngspice runs a single one. The logic's code and the tester's test_en reach
-* the analog blocks through output drivers of the logic's supply.
+* the analog blocks through a standard cell's output resistance.
 ain [tclk cmp] [d_tclk d_cmp] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 alogic [d_tclk d_cmp] [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_sdo d_done d_rst_n d_test_en d_shift_en d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] search_logic

@@ -2,16 +2,20 @@ Design notes
 ============
 
 Failures met while the first cut was built, each with its cause and fix.
-Figures come from ``signoff sim`` runs of the named bench on the schematic,
-or from scratch decks where the note says so.
+The core and start-up figures come from ``signoff sim`` runs of the named
+bench on the schematic. The buffer and comparator figures were measured
+while those blocks were designed, on scratch decks and on the benches
+``buffer`` and ``comparator``, and were not rerun for these notes.
 
 Core zero-TC point moved by the unused trim units
 -------------------------------------------------
 
 A two-device sweep put the zero-TC point at 0.701 V, but the core cell at
 code 13 sat 2.4 mV lower at 0 C and had its zero-TC point near code 8.
-The 50 native units that are off at code 13 keep their sources on vcore,
-and their junctions draw a share of the 0.8 nA core current at 0 C.
+The 50 native units that are off at code 13 keep their sources on vcore.
+A two-device sweep with all 68 units on matched the cell at code 63, so
+the off units load vcore and take a share of the 0.8 nA core current at
+0 C.
 The length sweep in bench ``core`` now carries the 50 off units on the
 same node, and the load was resized from it.
 

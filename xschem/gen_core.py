@@ -46,7 +46,7 @@ for bit in range(TRIM_BITS):
             note="long L: leakage" if bit == 0 else None)
     sch.mos(f"MI{bit}N", "nfet_01v8", x, y, f"code{bit}_n", f"code{bit}", "vss", "vss", LOGIC_W, LOGIC_L)
     sch.mos(f"MS{bit}", "pfet_01v8_hvt", x, y + 150, f"dtrim{bit}", f"code{bit}_n", "vdd", "vdd", SWITCH_W, SWITCH_L,
-            note="drain side: off units hold no charge on vcore" if bit == 0 else None)
+            note="drain side: nothing but natives on vcore" if bit == 0 else None)
 
 # LOAD
 sch.section("LOAD", 1400, 850)
