@@ -2,20 +2,22 @@ Design notes
 ============
 
 Failures met while the first cut was built, each with its cause and fix.
-The core and start-up figures come from ``signoff sim`` runs of the named
-bench on the schematic. The buffer and comparator figures were measured
-while those blocks were designed, on scratch decks and on the benches
-``buffer`` and ``comparator``, and were not rerun for these notes.
+All figures are on the schematic. Where a note names a bench, the figure
+comes from a ``signoff sim`` run of it; the others come from scratch decks
+made from such a run, as each note says. The buffer and comparator figures
+were measured while those blocks were designed, on scratch decks and on the
+benches ``buffer`` and ``comparator``, and were not rerun for these notes.
 
 Core zero-TC point moved by the unused trim units
 -------------------------------------------------
 
-A two-device sweep put the zero-TC point at 0.701 V, but the core cell at
-code 13 sat 2.4 mV lower at 0 C and had its zero-TC point near code 8.
+A two-device sweep in bench ``core`` put the zero-TC point at 0.701 V, but
+the core cell at code 13 sat 2.4 mV lower at 0 C (scratch deck) and had its
+zero-TC point near code 8 (bench ``core``).
 The 50 native units that are off at code 13 keep their sources on vcore.
-A two-device sweep with all 68 units on matched the cell at code 63, so
-the off units load vcore and take a share of the 0.8 nA core current at
-0 C.
+A scratch sweep with all 68 units on matched the cell at code 63, so the
+off units load vcore and take a share of the core current, which was only
+0.8 nA at 0 C with the sizes of then.
 The length sweep in bench ``core`` now carries the 50 off units on the
 same node, and the load was resized from it.
 
@@ -23,12 +25,15 @@ Core start-up over 6 ms at the slow corner
 ------------------------------------------
 
 At ss, 1.6 V, 0 C vref was still at 0.12 V after 6 ms (bench ``startup``).
-The core current was about 0.15 nA there, and the filter's second section
-had its source on the first section's output, so it barely conducted while
-that node was low. We went to a single filter section whose pseudo-resistor
+The probed waveforms (scratch rerun of that deck) showed vcore taking 2 ms
+to reach 0.66 V and the filter's middle node lagging far behind it. The
+core current there was estimated at a few tenths of a nanoamp from vcore's
+slope, and the filter's second section had its source on the first
+section's output, so it barely conducted while that node was low. We went to a single filter section whose pseudo-resistor
 is half the load, and raised the core current about four times (native
-units of 30 um by 1.8 um instead of 14 um by 3.5 um). Settling at the slow
-corner is now 1.32 ms.
+units of 30 um by 1.8 um instead of 14 um by 3.5 um). A scratch operating
+point now gives 1.04 nA in the load at the slow corner, and settling there
+is 1.32 ms (bench ``startup``).
 
 Buffer settling 1.84 ms at the slow corner
 ------------------------------------------
@@ -84,3 +89,10 @@ Readback off by one
 A first tester program sampled sdo after the first shift edge and read 13
 as 26. The rule is now that sdo shows the MSB before the first shift edge
 and the tester samples before each rising tclk edge.
+
+Comparisons in ngspice control lines
+------------------------------------
+
+In a ``let`` line ngspice takes ``>`` as an output redirection, so a first
+search bench failed to build the code from its bits. The benches compare
+with ``gt`` and ``lt``.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from schematic import Schematic
 
-sch = Schematic()
+sch = Schematic(__file__)
 for kind, net in [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "test_en"), ("opin", "pbias_ota"), ("opin", "pbias_cmp")]:
     sch.port(kind, net)
 

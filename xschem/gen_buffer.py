@@ -5,7 +5,7 @@ from pathlib import Path
 
 from schematic import Schematic
 
-sch = Schematic()
+sch = Schematic(__file__)
 for kind, net in [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"), ("opin", "out"), ("ipin", "pbias")]:
     sch.port(kind, net)
 

@@ -7,7 +7,7 @@ from schematic import Schematic
 
 P, N, LVT = "pfet_01v8", "nfet_01v8", "pfet_01v8_lvt"
 
-sch = Schematic()
+sch = Schematic(__file__)
 for kind, net in [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"), ("ipin", "test_en"),
                   ("ipin", "pbias"), ("opin", "out")]:
     sch.port(kind, net)

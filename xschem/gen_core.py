@@ -16,7 +16,7 @@ LOGIC_W, LOGIC_L = 0.42, 0.5
 CORE_CAP = (40, 40)                 # MIM on vcore against the natives' drain overlap
 FILTER_CAP = (10, 10)
 
-sch = Schematic()
+sch = Schematic(__file__)
 
 # PORTS
 sch.port("iopin", "vdd")

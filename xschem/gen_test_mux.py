@@ -7,7 +7,7 @@ from schematic import Schematic
 
 P, N = "pfet_01v8", "nfet_01v8"
 
-sch = Schematic()
+sch = Schematic(__file__)
 for kind, net in [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "test_en"), ("ipin", "test_sel"), ("iopin", "vref"),
                   ("iopin", "vfilt"), ("iopin", "atest"), ("iopin", "sig"), ("iopin", "ref")]:
     sch.port(kind, net)
