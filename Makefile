@@ -36,10 +36,10 @@ build/rtl/search_top.vvp: rtl/build_vvp.sh $(wildcard rtl/*.sv) bench/tester.sv 
 search: all
 	signoff sim signoff/wander_volt.toml search --corner tt
 
+# Every configuration is run whole, and the pending list is printed whatever the verdicts
 signoff: all
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run -v $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # pytest goes into a virtual environment of the project's, since the system Python is externally managed
 pytest: $(VENV)/bin/pytest

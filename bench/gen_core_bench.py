@@ -24,22 +24,18 @@ rsw vdd_sw vdd 1k
 LOAD = "xp 0 0 vsw vsw sky130_fd_pr__pfet_01v8_hvt w={ratio*wu} l={lp} ad={ratio*wu*0.29} as={ratio*wu*0.29} " \
        "pd={2*(ratio*wu+0.29)} ps={2*(ratio*wu+0.29)}\n\n"
 
-CONTROL = """* CORE CELL AT CODE 13
+CONTROL = """* CORE CELL AROUND CODE 13
+.include $ROOT/bench/fixtures.spice
 vdd vdd_src 0 {vdd}
 rdd vdd_src vdda 100
-vcode0 code0 0 {vdd}
-vcode1 code1 0 0
-vcode2 code2 0 {vdd}
-vcode3 code3 0 {vdd}
-vcode4 code4 0 0
-vcode5 code5 0 0
-vtest test_en 0 0
+vsel sel 0 13
+xcode sel code0 code1 code2 code3 code4 code5 vdda code_driver
+vtest test_en_level 0 0
+xtest test_en_level test_en digital_pin
 xcore vdda 0 code0 code1 code2 code3 code4 code5 test_en vcore vfilt core
 
 .control
 set num_threads=1
-let vdd_now = @vdd[dc]
-set vdd_v = $&vdd_now
 set wd = ( 0.5 0.6 0.7 0.85 1 1.2 1.4 1.7 2 2.4 2.8 3.4 4 4.8 )
 foreach lpv 0.4 0.45 0.55 0.65 0.8
   foreach lnatv 1.5 1.8 2.5 3.5
@@ -79,11 +75,7 @@ set slope_old = 0
 set v_old = 0
 set found = 0
 foreach code 9 10 11 12 13 14 15 16 17 18
-  let bits = $code
-  foreach bit 0 1 2 3 4 5
-    let level = (floor(bits / 2^$bit) % 2) * $vdd_v
-    alter vcode$bit dc = $&level
-  end
+  alter vsel dc = $code
   dc temp 0 70 1
   let slope = (v(vcore)[70] - v(vcore)[0]) / 70
   let v27 = v(vcore)[27]

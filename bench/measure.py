@@ -122,6 +122,8 @@ def split_by_code(rows):
 def post_trim_dc(folder, target):
     test_on = [row[1] for row in read_columns(os.path.join(folder, "vref_test_on.txt"), 1)]
     test_off = [row[1] for row in read_columns(os.path.join(folder, "vref_test_off.txt"), 1)]
+    if len(test_off) != CODES:
+        raise MeasureError(f"expected {CODES} codes in normal mode, found {len(test_off)}")
     sweep = read_columns(os.path.join(folder, "offset.txt"), 2)
     supply = float(os.environ["SIGNOFF_VDD"])
     signal = sweep[0][2]

@@ -233,3 +233,12 @@ def test_post_startup_still_moving(tmp_path, monkeypatch):
     write_pairs(tmp_path / "vref_start.txt", [[time, 0.1 + 100 * time] for time in times])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "startup", "0.01"]) == 1
+
+
+def test_post_trim_dc_short_normal_mode(tmp_path, monkeypatch):
+    trim_dc_files(str(tmp_path), 0.0)
+    lines = (tmp_path / "vref_test_off.txt").read_text().splitlines()
+    (tmp_path / "vref_test_off.txt").write_text("\n".join(lines[:40]) + "\n")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "trim_dc", "0.700"]) == 1
