@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Icarus 13 in /usr/local/bin matches ngspice's d_cosim library; /usr/bin has an older one
 export PATH := /usr/local/bin:$(PATH)
 
-.PHONY: all netlists rtl schematics search signoff test pytest clean
+.PHONY: all netlists rtl schematics layout search signoff test pytest clean
 
 all: netlists rtl
 
@@ -27,6 +27,15 @@ build/spice/%.spice: xschem/%.sch
 schematics:
 	cd xschem && for script in gen_*.py; do $(PYTHON) $$script || exit 1; done
 	$(PYTHON) bench/gen_core_bench.py
+
+# Magic draws the core from its script; stdin is closed so that a script error ends the run
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	@test -s $@
 
 rtl: build/rtl/search_top.vvp
 

@@ -1,0 +1,266 @@
+# Magic script for the core cell: places the kit's device generators and wires them.
+# Run from the repository root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+set out build/layout
+file delete -force $out
+file mkdir $out
+cd $out
+load core -silent
+units internal
+drc off
+
+# DRAWING PRIMITIVES
+# Coordinates are in um; Magic's internal grid is 5 nm.
+proc u {x} { return [expr {round($x * 200)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pad {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+
+proc via1 {x y} { pad metal1 $x $y 0.2; pad metal2 $x $y 0.2; pad via1 $x $y 0.13 }
+proc via2 {x y} { pad metal2 $x $y 0.2; pad metal3 $x $y 0.2; pad via2 $x $y 0.14 }
+proc via3 {x y} { pad metal3 $x $y 0.25; pad metal4 $x $y 0.25; pad via3 $x $y 0.16 }
+proc mcon {x y} { pad locali $x $y 0.17; pad metal1 $x $y 0.17; pad viali $x $y 0.085 }
+
+proc hwire {layer y x1 x2 width} { rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}] }
+proc vwire {layer x y1 y2 width} { rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2 }
+
+# DEVICES
+# One cell definition per parameter set, placed with its origin at the device centre.
+array set generated {}
+proc device {name type x y args} {
+    global generated
+    set key "$type $args"
+    if {![info exists generated($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::$type tmp_$name {*}$args
+        set generated($key) [instance list celldef tmp_$name]
+        select cell tmp_$name
+        delete
+    }
+    box values [u $x] [u $y] [u $x] [u $y]
+    getcell $generated($key) child 0 0
+    identify $name
+    select clear
+}
+
+# SPINES AND TRACKS
+# Every net has one vertical metal2 spine in the bus to the right; metal3
+# tracks run from the devices to their spine.
+set spine_x0 0
+set spine_pitch 1.2
+set spine_order {}
+array set spine_span {}
+proc spine {net} {
+    global spine_x0 spine_pitch spine_order
+    set index [lsearch $spine_order $net]
+    if {$index < 0} {
+        lappend spine_order $net
+        set index [expr {[llength $spine_order] - 1}]
+    }
+    return [expr {$spine_x0 + $index * $spine_pitch}]
+}
+proc reach {net y} {
+    global spine_span
+    if {[info exists spine_span($net)]} {
+        lassign $spine_span($net) low high
+        set spine_span($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        set spine_span($net) [list $y $y]
+    }
+}
+proc track {net y x1} {
+    set x [spine $net]
+    hwire metal3 $y $x1 $x 0.4
+    via2 $x $y
+    reach $net $y
+}
+
+# Terminal on metal1 up to a metal3 track
+proc drop {x y} { via1 $x $y; via2 $x $y }
+
+# Device rows: the gate goes up to the channel above, source and drain down to the channel below.
+proc gate_up {x ytop ytrack} {
+    rect metal1 [expr {$x - 0.16}] [expr {$ytop + 0.2}] [expr {$x + 0.16}] [expr {$ytop + 0.75}]
+    via1 $x [expr {$ytop + 0.55}]
+    vwire metal2 $x [expr {$ytop + 0.55}] $ytrack 0.26
+    via2 $x $ytrack
+}
+proc strip_down {x y ytrack} {
+    via1 $x $y
+    vwire metal2 $x $y $ytrack 0.26
+    via2 $x $ytrack
+}
+
+# NATIVE ARRAY
+# 4 rows of 17 units between dummy columns. Each bit's units sit symmetric
+# about the array centre (B base, 0 to 5 trim bits). A unit is drawn as two
+# fingers of 15 um, source outside, so that every point of its diffusion lies
+# within 15 um of a substrate tap.
+set native {w 15 l 1.8 nf 2 guard 0}
+set unit_pitch 5.2
+set row_pitch 18.5
+set columns 19
+set pattern {
+    55543144255555234
+    5B43B434B55555554
+    455555550434B34B5
+    43255555244134555
+}
+set track_offset {vss -6 vcore -4.5 vdd -3 dtrim0 -1.5 dtrim1 0 dtrim2 1.5 dtrim3 3 dtrim4 4.5 dtrim5 6}
+set array_right [expr {($columns - 1) * $unit_pitch + 2.7}]
+set load_x [expr {$array_right + 4.0}]
+set spine_x0 [expr {$load_x + 5.0}]
+
+set row 0
+foreach line $pattern {
+    set y [expr {$row * $row_pitch}]
+    foreach {net offset} $track_offset { track $net [expr {$y + $offset}] -5.0 }
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $unit_pitch}]
+        if {$column == 0 || $column == $columns - 1} {
+            set source vss
+            set drain vss
+        } else {
+            set code [string index $line [expr {$column - 1}]]
+            set source vcore
+            set drain [expr {$code eq "B" ? "vdd" : "dtrim$code"}]
+        }
+        device native_${row}_$column sky130_fd_pr__nfet_05v0_nvt $x $y {*}$native
+        # gates to the outer sources over the top contacts
+        rect metal1 [expr {$x - 2.205}] [expr {$y + 7.3}] [expr {$x - 1.6}] [expr {$y + 7.89}]
+        rect metal1 [expr {$x + 1.6}] [expr {$y + 7.3}] [expr {$x + 2.205}] [expr {$y + 7.89}]
+        drop [expr {$x - 2.09}] [expr {$y + [dict get $track_offset $source]}]
+        drop [expr {$x + 2.09}] [expr {$y + [dict get $track_offset $source]}]
+        drop $x [expr {$y + [dict get $track_offset $drain]}]
+    }
+    incr row
+}
+
+# substrate taps between the rows, tied to vss on the left
+set tap_left -4.5
+set tap_offset [expr {$row_pitch / 2}]
+for {set row 0} {$row <= 4} {incr row} {
+    set y [expr {$row * $row_pitch - $tap_offset}]
+    rect mvpsubdiff $tap_left [expr {$y - 0.3}] $array_right [expr {$y + 0.3}]
+    rect mvpsubdiffcont [expr {$tap_left + 0.2}] [expr {$y - 0.1}] [expr {$array_right - 0.2}] [expr {$y + 0.1}]
+    rect locali $tap_left [expr {$y - 0.2}] $array_right [expr {$y + 0.2}]
+    mcon [expr {$tap_left + 0.4}] $y
+}
+vwire metal1 [expr {$tap_left + 0.4}] -$tap_offset [expr {4 * $row_pitch - $tap_offset}] 0.34
+for {set row 0} {$row < 4} {incr row} { drop [expr {$tap_left + 0.4}] [expr {$row * $row_pitch - 6}] }
+
+# LOAD
+# Diode-connected pfet_01v8_hvt beside the array, two fingers with the
+# source in the middle, in its own n-well tied to vcore.
+set load_y $tap_offset
+set load_w 65.5
+set finger [expr {$load_w / 2}]
+device load sky130_fd_pr__pfet_01v8_hvt $load_x $load_y w $finger l 0.4 nf 2 guard 0
+set top [expr {$load_y + $finger / 2}]
+set bottom [expr {$load_y - $finger / 2}]
+rect metal1 [expr {$load_x - 0.805}] [expr {$top - 0.2}] [expr {$load_x - 0.4}] [expr {$top + 0.435}]
+rect metal1 [expr {$load_x + 0.4}] [expr {$top - 0.2}] [expr {$load_x + 0.805}] [expr {$top + 0.435}]
+rect metal1 [expr {$load_x - 0.805}] [expr {$bottom + 0.2}] [expr {$load_x - 0.4}] [expr {$bottom - 0.435}]
+rect metal1 [expr {$load_x + 0.4}] [expr {$bottom + 0.2}] [expr {$load_x + 0.805}] [expr {$bottom - 0.435}]
+rect nwell [expr {$load_x - 2.0}] [expr {$bottom - 1.2}] [expr {$load_x + 3.0}] [expr {$top + 1.2}]
+rect nsubdiff [expr {$load_x + 1.7}] $bottom [expr {$load_x + 2.3}] $top
+rect nsubdiffcont [expr {$load_x + 1.9}] [expr {$bottom + 0.2}] [expr {$load_x + 2.1}] [expr {$top - 0.2}]
+rect locali [expr {$load_x + 1.8}] $bottom [expr {$load_x + 2.2}] $top
+rect viali [expr {$load_x + 1.91}] [expr {$bottom + 0.3}] [expr {$load_x + 2.09}] [expr {$top - 0.3}]
+rect metal1 [expr {$load_x + 1.85}] [expr {$bottom + 0.2}] [expr {$load_x + 2.15}] [expr {$top - 0.2}]
+foreach row {0 1} {
+    set y [expr {$row * $row_pitch}]
+    drop $load_x [expr {$y - 4.5}]
+    drop [expr {$load_x - 0.69}] [expr {$y - 6}]
+    drop [expr {$load_x + 0.69}] [expr {$y - 6}]
+    drop [expr {$load_x + 2.0}] [expr {$y - 4.5}]
+}
+
+# DEVICE ROWS
+# A channel is a list of nets with one metal3 track each, pitch 0.8 um downwards from its top.
+proc channel {name top nets} {
+    global channels
+    set y $top
+    foreach net $nets {
+        dict set channels($name) $net $y
+        track $net $y -5.0
+        set y [expr {$y - 0.8}]
+    }
+}
+proc mos {name type x y w l above gate source drain below} {
+    global channels
+    device $name $type $x $y w $w l $l nf 1 guard 0
+    set strip [expr {$l / 2 + 0.145}]
+    gate_up $x [expr {$y + $w / 2}] [dict get $channels($above) $gate]
+    strip_down [expr {$x - $strip}] $y [dict get $channels($below) $source]
+    strip_down [expr {$x + $strip}] $y [dict get $channels($below) $drain]
+}
+# Tap strip along a row, tied to a track through metal1
+proc tap {diff cont x1 x2 y ytrack} {
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $cont [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    rect locali $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    mcon [expr {$x1 + 0.3}] $y
+    vwire metal1 [expr {$x1 + 0.3}] $y $ytrack 0.34
+    drop [expr {$x1 + 0.3}] $ytrack
+}
+
+# TRIM SWITCHES
+# Per bit an inverter code_b -> code_b_n and a pfet_01v8_hvt switch from vdd
+# to the bit's drain bus; the test_en inverter closes the row.
+set codes {code0 code1 code2 code3 code4 code5}
+set inverted {code0_n code1_n code2_n code3_n code4_n code5_n}
+set dtrims {dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5}
+channel ptop -12 [concat $codes $inverted test_en vdd]
+channel pbot -31 [concat vdd $inverted test_en_n $dtrims]
+channel ntop -43 [concat $codes test_en]
+channel nbot -53.5 [concat vss $inverted test_en_n]
+
+set prow -26.0
+set nrow -50.0
+for {set bit 0} {$bit <= 6} {incr bit} {
+    set x [expr {$bit * 5.0}]
+    if {$bit < 6} {
+        set in code$bit
+        set out code${bit}_n
+        mos switch$bit sky130_fd_pr__pfet_01v8_hvt [expr {$x + 2.5}] $prow 1.5 0.6 ptop $out vdd dtrim$bit pbot
+    } else {
+        set in test_en
+        set out test_en_n
+    }
+    mos inv_p$bit sky130_fd_pr__pfet_01v8 $x $prow 0.42 0.5 ptop $in vdd $out pbot
+    mos inv_n$bit sky130_fd_pr__nfet_01v8 $x $nrow 0.42 0.5 ntop $in vss $out nbot
+}
+rect nwell -3.0 [expr {$prow - 2.6}] 33.0 [expr {$prow + 1.6}]
+tap nsubdiff nsubdiffcont -2.5 32.5 [expr {$prow - 1.9}] [dict get $channels(pbot) vdd]
+tap psubdiff psubdiffcont -2.5 32.5 [expr {$nrow - 1.9}] [dict get $channels(nbot) vss]
+
+# SPINES
+foreach net $spine_order {
+    lassign $spine_span($net) low high
+    vwire metal2 [spine $net] [expr {$low - 0.5}] [expr {$high + 0.5}] 0.5
+}
+
+# PORTS
+# Labelled on the spines, in the schematic's order.
+set index 1
+foreach net {vdd vss code0 code1 code2 code3 code4 code5 test_en vcore vfilt} {
+    if {[lsearch $spine_order $net] < 0} { continue }
+    lassign $spine_span($net) low high
+    set x [spine $net]
+    rect metal2 [expr {$x - 0.25}] [expr {$low - 0.5}] [expr {$x + 0.25}] [expr {$low - 0.1}]
+    label $net c metal2
+    port make $index
+    incr index
+}
+
+# OUTPUT
+select top cell
+writeall force
+gds write core.gds
+quit -noprompt
