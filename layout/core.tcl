@@ -240,6 +240,19 @@ rect nwell -3.0 [expr {$prow - 2.6}] 33.0 [expr {$prow + 1.6}]
 tap nsubdiff nsubdiffcont -2.5 32.5 [expr {$prow - 1.9}] [dict get $channels(pbot) vdd]
 tap psubdiff psubdiffcont -2.5 32.5 [expr {$nrow - 1.9}] [dict get $channels(nbot) vss]
 
+# MIM CAPACITORS
+# The bottom plate's metal3 runs straight out to its spine; the top plate
+# leaves on metal4 above the plate and drops to a metal3 track.
+proc mim {name x y w l top bottom} {
+    device $name sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l
+    set plate_x [expr {$x - 0.73}]
+    set exit_y [expr {$y + $l / 2 + 2.0}]
+    rect metal4 [expr {$plate_x - 0.5}] [expr {$y + $l / 2 - 1.0}] [expr {$plate_x + 0.5}] [expr {$exit_y + 0.25}]
+    via3 $plate_x $exit_y
+    track $top $exit_y [expr {$plate_x - 0.25}]
+    track $bottom $y [expr {$x + $w / 2 + 0.5}]
+}
+
 # SPINES
 foreach net $spine_order {
     lassign $spine_span($net) low high
