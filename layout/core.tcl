@@ -197,6 +197,7 @@ proc mos {name type x y w l above gate source drain below} {
     device $name $type $x $y w $w l $l nf 1 guard 0
     set strip [expr {$l / 2 + 0.145}]
     gate_up $x [expr {$y + $w / 2}] [dict get $channels($above) $gate]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - $w / 2 - 0.2}] [expr {$x + 0.16}] [expr {$y - $w / 2 - 0.6}]
     strip_down [expr {$x - $strip}] $y [dict get $channels($below) $source]
     strip_down [expr {$x + $strip}] $y [dict get $channels($below) $drain]
 }
@@ -216,13 +217,13 @@ proc tap {diff cont x1 x2 y ytrack} {
 set codes {code0 code1 code2 code3 code4 code5}
 set inverted {code0_n code1_n code2_n code3_n code4_n code5_n}
 set dtrims {dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5}
-channel ptop -12 [concat $codes $inverted test_en vdd]
-channel pbot -31 [concat vdd $inverted test_en_n $dtrims]
-channel ntop -43 [concat $codes test_en]
-channel nbot -53.5 [concat vss $inverted test_en_n]
+channel ptop -12 [concat $codes $inverted test_en test_en_n vdd]
+channel pbot -31 [concat vdd $inverted test_en_n $dtrims vcore vfilt]
+channel ntop -45 [concat $codes test_en]
+channel nbot -55.5 [concat vss $inverted test_en_n vcore vfilt]
 
 set prow -26.0
-set nrow -50.0
+set nrow -52.0
 for {set bit 0} {$bit <= 6} {incr bit} {
     set x [expr {$bit * 5.0}]
     if {$bit < 6} {
@@ -236,9 +237,9 @@ for {set bit 0} {$bit <= 6} {incr bit} {
     mos inv_p$bit sky130_fd_pr__pfet_01v8 $x $prow 0.42 0.5 ptop $in vdd $out pbot
     mos inv_n$bit sky130_fd_pr__nfet_01v8 $x $nrow 0.42 0.5 ntop $in vss $out nbot
 }
-rect nwell -3.0 [expr {$prow - 2.6}] 33.0 [expr {$prow + 1.6}]
-tap nsubdiff nsubdiffcont -2.5 32.5 [expr {$prow - 1.9}] [dict get $channels(pbot) vdd]
-tap psubdiff psubdiffcont -2.5 32.5 [expr {$nrow - 1.9}] [dict get $channels(nbot) vss]
+rect nwell -3.0 [expr {$prow - 2.6}] 38.0 [expr {$prow + 1.6}]
+tap nsubdiff nsubdiffcont -2.5 37.5 [expr {$prow - 1.9}] [dict get $channels(pbot) vdd]
+tap psubdiff psubdiffcont -2.5 37.5 [expr {$nrow - 1.9}] [dict get $channels(nbot) vss]
 
 # MIM CAPACITORS
 # The bottom plate's metal3 runs straight out to its spine; the top plate
@@ -252,6 +253,27 @@ proc mim {name x y w l top bottom} {
     track $top $exit_y [expr {$plate_x - 0.25}]
     track $bottom $y [expr {$x + $w / 2 + 0.5}]
 }
+
+# FILTER
+# Scaled copy of the load from vcore to vfilt, bypassed by a transmission gate in test mode.
+mos bypass_p sky130_fd_pr__pfet_01v8 35.0 $prow 0.42 0.5 ptop test_en_n vcore vfilt pbot
+mos bypass_n sky130_fd_pr__nfet_01v8 35.0 $nrow 0.42 0.5 ntop test_en vcore vfilt nbot
+
+set filter_y -86.0
+channel ftop -66 {vss}
+channel fbot -106 {vcore vfilt}
+mos filter sky130_fd_pr__pfet_01v8_hvt 10.0 $filter_y 32.75 0.4 ftop vss vcore vfilt fbot
+rect nwell 7.5 [expr {$filter_y - 17.6}] 14.0 [expr {$filter_y + 17.6}]
+rect nsubdiff 12.5 [expr {$filter_y - 16}] 13.1 [expr {$filter_y + 16}]
+rect nsubdiffcont 12.7 [expr {$filter_y - 15.8}] 12.9 [expr {$filter_y + 15.8}]
+rect locali 12.6 [expr {$filter_y - 16}] 13.0 [expr {$filter_y + 16}]
+mcon 12.8 [expr {$filter_y - 15.5}]
+vwire metal1 12.8 [expr {$filter_y - 15.5}] [dict get $channels(fbot) vcore] 0.34
+drop 12.8 [dict get $channels(fbot) vcore]
+
+set mim_x 80.0
+for {set part 0} {$part < 4} {incr part} { mim core_cap$part $mim_x [expr {90 + 25 * $part}] 20 20 vcore vss }
+mim filter_cap $mim_x 190 10 10 vfilt vss
 
 # SPINES
 foreach net $spine_order {
