@@ -12,7 +12,6 @@ xmux vdd vss test_en test_sel vref vfilt atest sig ref test_mux
 xcmp vdd vss sig ref test_en pbias_cmp cmp comparator
 
 * WIRE LOADS
-cw_vfilt vfilt vss 15f
 cw_vref vref vss 40f
 cw_ota pbias_ota vss 10f
 cw_cmpbias pbias_cmp vss 10f
