@@ -19,6 +19,12 @@ tran 2u 5m 0 5u uic
 meas tran idd_a avg i(vdd) from=4m to=5m
 meas tran idd_early avg i(vdd) from=3m to=4m
 let idd_off_ua = -idd_a * 1e6
+meas tran bypass_gate_v find v(xfix.xtop.xcore.bypass) at=5m
+if bypass_gate_v gt 0.35
+  echo "idd: the filter bypass conducts in normal mode"
+  quit 1
+end
+echo "bypass_gate_v = $&bypass_gate_v"
 let drift = abs(idd_a - idd_early) / abs(idd_a)
 if drift gt 0.02
   echo "idd: supply current still moving at 4 ms"

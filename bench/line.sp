@@ -20,5 +20,11 @@ dc vsel 0 63 1
 wrdata vref_code.txt v(vref)
 dc vdd 1.6 2.0 0.1 vsel 0 63 1
 wrdata vref_supply.txt v(vref) v(sel)
+let bypass_gate_v = vecmax(v(xfix.xtop.xcore.bypass))
+echo "bypass_gate_v = $&bypass_gate_v"
+if bypass_gate_v gt 0.35
+  echo "line: the filter bypass conducts in normal mode"
+  quit 1
+end
 .endc
 .end

@@ -172,9 +172,45 @@ def post_startup(folder, tolerance):
     print(f"settle_ms = {settle_time(times, values, tolerance) * 1e3:.4f}")
 
 
+# Windows of bench rearm: (event, start, end) in seconds
+REARM_WINDOWS = [("dip", 5e-3, 11e-3), ("code", 11e-3, 17e-3), ("test_en", 19e-3, 25e-3)]
+BYPASS_OFF_V = 0.35
+
+
+def window(times, values, start, end):
+    points = [(time, value) for time, value in zip(times, values) if start <= time <= end]
+    if len(points) < 2:
+        raise MeasureError(f"no samples between {start * 1e3:g} and {end * 1e3:g} ms")
+    return [time for time, _ in points], [value for _, value in points]
+
+
+def post_rearm(folder, tolerance):
+    rows = read_columns(os.path.join(folder, "rearm.txt"), 2)
+    times, vref, bypass = [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
+    for event, start, end in REARM_WINDOWS:
+        _, gate = window(times, bypass, start, end)
+        if max(gate) < float(os.environ["SIGNOFF_VDD"]) / 2:
+            raise MeasureError(f"{event}: the bypass did not close")
+        if gate[-1] > BYPASS_OFF_V:
+            raise MeasureError(f"{event}: the bypass still conducts at {end * 1e3:g} ms")
+        print(f"{event}_bypass_end_v = {gate[-1]:.5f}")
+        span, values = window(times, vref, start, end)
+        tail = [value for time, value in zip(span, values) if time >= end - (end - start) / 10]
+        if max(tail) - min(tail) > abs(values[-1]) * tolerance / 10:
+            raise MeasureError(f"{event}: vref still moving at the end of its window")
+        if event == "test_en":
+            _, before = window(times, vref, start - 0.1e-3, start)
+            step = values[-1] - sum(before) / len(before)
+            print(f"test_en_step_mv = {abs(step) * 1e3:.4f}")
+        else:
+            settled = settle_time(span, values, tolerance)
+            print(f"{event}_settle_ms = {(settled - start) * 1e3:.4f}")
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    posts = {"trim_dc": post_trim_dc, "tc": post_tc, "line": post_line, "startup": post_startup}
+    posts = {"trim_dc": post_trim_dc, "tc": post_tc, "line": post_line, "startup": post_startup,
+             "rearm": post_rearm}
     if len(argv) != 3 or argv[1] not in posts:
         print(f"usage: measure.py {'|'.join(posts)} VALUE", file=sys.stderr)
         return 2

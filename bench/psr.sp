@@ -15,7 +15,14 @@ xfix vdd sel test_en_level test_sel_level force vref cmp reference_fixture
 set num_threads=1
 let vdd_level = @vdd[dc]
 
-* normal mode
+* normal mode, with the filter bypass open at the operating point
+op
+let bypass_gate_v = v(xfix.xtop.xcore.bypass)
+echo "bypass_gate_v = $&bypass_gate_v"
+if bypass_gate_v gt 0.35
+  echo "psr: the filter bypass conducts in normal mode"
+  quit 1
+end
 ac dec 20 1k 1meg
 meas ac gain_filt find vdb(xfix.xtop.vfilt) at=100k
 meas ac gain_core find vdb(xfix.xtop.vcore) at=100k
@@ -27,6 +34,8 @@ let psr_100k_db = -gain_filt
 let psr_core_100k_db = -gain_core
 echo "psr_100k_db = $&psr_100k_db"
 echo "psr_core_100k_db = $&psr_core_100k_db"
+let filter_100k_db = psr_100k_db - psr_core_100k_db
+echo "filter_100k_db = $&filter_100k_db"
 
 * filter shorted by the test-mode bypass: the share of the vcore capacitance
 alter vtest_en dc = $&vdd_level

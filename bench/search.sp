@@ -41,7 +41,7 @@ xpin6 ltest_en test_en digital_pin
 
 .control
 set num_threads=1
-tran 1u 10.5m 0 2u
+tran 1u 13m 0 2u
 
 * search done and code read back through sdo
 meas tran done_ms when v(done)=0.9 rise=1
@@ -50,12 +50,18 @@ let sar_code = 0
 let read_code = 0
 foreach bit 0 1 2 3 4 5
   meas tran code_bit find v(code$bit) at=8m
-  meas tran trim_bit find v(trim$bit) at=10.5m
+  meas tran trim_bit find v(trim$bit) at=13m
   let sar_code = sar_code + (code_bit gt 0.9) * 2^$bit
   let read_code = read_code + (trim_bit gt 0.9) * 2^$bit
 end
-meas tran vref_late find v(vref) at=10.0m
-meas tran vref_end find v(vref) at=10.5m
+meas tran vref_late find v(vref) at=12.5m
+meas tran vref_end find v(vref) at=13m
+meas tran bypass_gate_v find v(xtop.xcore.bypass) at=13m
+if bypass_gate_v gt 0.35
+  echo "search: the filter bypass conducts in normal mode"
+  quit 1
+end
+echo "bypass_gate_v = $&bypass_gate_v"
 let drift = abs(vref_end - vref_late)
 if drift gt 0.35m
   echo "search: vref still moving at the end of the run"

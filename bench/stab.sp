@@ -39,6 +39,15 @@ let vdd_level = @vdd[dc]
 set levels = ( 0 $&vdd_level )
 foreach level $levels
   alter vtest_en dc = $level
+  op
+  let bypass_gate_v = v(xcore.bypass)
+  if $level eq 0
+    if bypass_gate_v gt 0.35
+      echo "stab: the filter bypass conducts in normal mode"
+      quit 1
+    end
+    echo "bypass_gate_v = $&bypass_gate_v"
+  end
   alter vprobe acmag = 1
   alter iprobe acmag = 0
 

@@ -14,7 +14,13 @@ xfix vdd sel test_en_level test_sel_level force vref cmp reference_fixture
 .control
 set num_threads=1
 option numdgt=7
-tran 2u 6m 0 5u uic
+tran 2u 12m 0 5u uic
 wrdata vref_start.txt v(vref)
+meas tran bypass_gate_v find v(xfix.xtop.xcore.bypass) at=12m
+if bypass_gate_v gt 0.35
+  echo "startup: the filter bypass conducts in normal mode"
+  quit 1
+end
+echo "bypass_gate_v = $&bypass_gate_v"
 .endc
 .end

@@ -20,5 +20,11 @@ dc temp 27 27 1 vsel 0 63 1
 wrdata vref_27c.txt v(vref) v(sel)
 dc temp 0 70 10 vsel 0 63 1
 wrdata vref_temp.txt v(vref) v(sel)
+let bypass_gate_v = vecmax(v(xfix.xtop.xcore.bypass))
+echo "bypass_gate_v = $&bypass_gate_v"
+if bypass_gate_v gt 0.35
+  echo "tc: the filter bypass conducts in normal mode"
+  quit 1
+end
 .endc
 .end

@@ -22,6 +22,12 @@ wrdata vref_test_on.txt v(vref)
 alter vtest_en dc = 0
 dc vsel 0 63 1
 wrdata vref_test_off.txt v(vref)
+let bypass_gate_v = vecmax(v(xfix.xtop.xcore.bypass))
+echo "bypass_gate_v = $&bypass_gate_v"
+if bypass_gate_v gt 0.35
+  echo "trim_dc: the filter bypass conducts in normal mode"
+  quit 1
+end
 
 * comparator offset at code 13, with atest stepped past vref
 alter vtest_en dc = $&vdd_level
