@@ -53,15 +53,19 @@ proc device {name type x y args} {
 # tracks run from the devices to their spine.
 set spine_x0 0
 set spine_pitch 1.2
-set spine_order {}
+# Bus order, left to right: vfilt last, beside the quiet vmid.
+set spine_order {vss vcore vdd}
+foreach stem {dtrim code} { for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order $stem$bit } }
+for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order code${bit}_n }
+lappend spine_order test_en test_en_n timer bypass gate_mid gate_low
+for {set step 1} {$step < 8} {incr step} { lappend spine_order limit$step }
+for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order kick${bit}r kick${bit}f }
+lappend spine_order kick_test vmid vfilt
 array set spine_span {}
 proc spine {net} {
     global spine_x0 spine_pitch spine_order
-    set index [lsearch $spine_order $net]
-    if {$index < 0} {
-        lappend spine_order $net
-        set index [expr {[llength $spine_order] - 1}]
-    }
+    set index [lsearch -exact $spine_order $net]
+    if {$index < 0} { error "net $net has no spine" }
     return [expr {$spine_x0 + $index * $spine_pitch}]
 }
 proc reach {net y} {
@@ -84,16 +88,23 @@ proc track {net y x1} {
 proc drop {x y} { via1 $x $y; via2 $x $y }
 
 # Device rows: the gate goes up to the channel above, source and drain down to the channel below.
-proc gate_up {x ytop ytrack} {
+proc gate_up {x ytop chan net} {
+    set ytrack [attach $chan $net $x]
     rect metal1 [expr {$x - 0.16}] [expr {$ytop + 0.2}] [expr {$x + 0.16}] [expr {$ytop + 0.75}]
     via1 $x [expr {$ytop + 0.55}]
     vwire metal2 $x [expr {$ytop + 0.55}] $ytrack 0.26
     via2 $x $ytrack
 }
-proc strip_down {x y ytrack} {
-    via1 $x $y
+# Narrow pads, so that the two columns of a 0.15 um gate clear each other
+proc strip_down {x y chan net} {
+    set ytrack [attach $chan $net $x]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    pad via1 $x $y 0.13
     vwire metal2 $x $y $ytrack 0.26
-    via2 $x $ytrack
+    rect metal2 [expr {$x - 0.14}] [expr {$ytrack - 0.2}] [expr {$x + 0.14}] [expr {$ytrack + 0.2}]
+    pad metal3 $x $ytrack 0.2
+    pad via2 $x $ytrack 0.14
 }
 
 # NATIVE ARRAY
@@ -143,7 +154,7 @@ foreach line $pattern {
 
 # substrate taps between the rows, tied to vss on the left
 set tap_left -4.5
-set tap_offset [expr {$row_pitch / 2}]
+set tap_offset [expr {$row_pitch / 2.0}]
 for {set row 0} {$row <= 4} {incr row} {
     set y [expr {$row * $row_pitch - $tap_offset}]
     rect mvpsubdiff $tap_left [expr {$y - 0.3}] $array_right [expr {$y + 0.3}]
@@ -159,10 +170,10 @@ for {set row 0} {$row < 4} {incr row} { drop [expr {$tap_left + 0.4}] [expr {$ro
 # source in the middle, in its own n-well tied to vcore.
 set load_y $tap_offset
 set load_w 65.5
-set finger [expr {$load_w / 2}]
+set finger [expr {$load_w / 2.0}]
 device load sky130_fd_pr__pfet_01v8_hvt $load_x $load_y w $finger l 0.4 nf 2 guard 0
-set top [expr {$load_y + $finger / 2}]
-set bottom [expr {$load_y - $finger / 2}]
+set top [expr {$load_y + $finger / 2.0}]
+set bottom [expr {$load_y - $finger / 2.0}]
 rect metal1 [expr {$load_x - 0.805}] [expr {$top - 0.2}] [expr {$load_x - 0.4}] [expr {$top + 0.435}]
 rect metal1 [expr {$load_x + 0.4}] [expr {$top - 0.2}] [expr {$load_x + 0.805}] [expr {$top + 0.435}]
 rect metal1 [expr {$load_x - 0.805}] [expr {$bottom + 0.2}] [expr {$load_x - 0.4}] [expr {$bottom - 0.435}]
@@ -182,48 +193,66 @@ foreach row {0 1} {
 }
 
 # DEVICE ROWS
-# A channel is a list of nets with one metal3 track each, pitch 0.8 um downwards from its top.
+# A channel holds one metal3 track a net, 0.8 um apart downwards from its top.
+# Each track runs from its leftmost terminal to the net's spine.
+array set channels {}
+array set attached {}
 proc channel {name top nets} {
     global channels
     set y $top
     foreach net $nets {
         dict set channels($name) $net $y
-        track $net $y -5.0
         set y [expr {$y - 0.8}]
     }
+    return [expr {$y + 0.8}]
 }
+proc attach {chan net x} {
+    global channels attached
+    lappend attached($chan,$net) $x
+    return [dict get $channels($chan) $net]
+}
+proc close_channels {} {
+    global channels attached
+    foreach key [array names attached] {
+        lassign [split $key ,] chan net
+        track $net [dict get $channels($chan) $net] [expr {[tcl::mathfunc::min {*}$attached($key)] - 0.2}]
+    }
+}
+
 proc mos {name type x y w l above gate source drain below} {
-    global channels
     device $name $type $x $y w $w l $l nf 1 guard 0
-    set strip [expr {$l / 2 + 0.145}]
-    gate_up $x [expr {$y + $w / 2}] [dict get $channels($above) $gate]
-    rect metal1 [expr {$x - 0.16}] [expr {$y - $w / 2 - 0.2}] [expr {$x + 0.16}] [expr {$y - $w / 2 - 0.6}]
-    strip_down [expr {$x - $strip}] $y [dict get $channels($below) $source]
-    strip_down [expr {$x + $strip}] $y [dict get $channels($below) $drain]
+    set strip [expr {$l / 2.0 + 0.145}]
+    gate_up $x [expr {$y + $w / 2.0}] $above $gate
+    rect metal1 [expr {$x - 0.16}] [expr {$y - $w / 2.0 - 0.2}] [expr {$x + 0.16}] [expr {$y - $w / 2.0 - 0.6}]
+    strip_down [expr {$x - $strip}] $y $below $source
+    strip_down [expr {$x + $strip}] $y $below $drain
 }
+
 # Tap strip along a row, tied to a track through metal1
-proc tap {diff cont x1 x2 y ytrack} {
+proc tap {diff cont x1 x2 y chan net} {
     rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect $cont [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
     rect locali $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-    mcon [expr {$x1 + 0.3}] $y
-    vwire metal1 [expr {$x1 + 0.3}] $y $ytrack 0.34
-    drop [expr {$x1 + 0.3}] $ytrack
+    set x [expr {$x1 + 0.3}]
+    mcon $x $y
+    set ytrack [attach $chan $net $x]
+    vwire metal1 $x $y $ytrack 0.34
+    drop $x $ytrack
 }
 
-# TRIM SWITCHES
-# Per bit an inverter code_b -> code_b_n and a pfet_01v8_hvt switch from vdd
-# to the bit's drain bus; the test_en inverter closes the row.
 set codes {code0 code1 code2 code3 code4 code5}
 set inverted {code0_n code1_n code2_n code3_n code4_n code5_n}
 set dtrims {dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5}
-channel ptop -12 [concat $codes $inverted test_en test_en_n vdd]
-channel pbot -31 [concat vdd $inverted test_en_n $dtrims vcore vfilt]
-channel ntop -45 [concat $codes test_en]
-channel nbot -55.5 [concat vss $inverted test_en_n vcore vfilt]
+set kicks {}
+for {set bit 0} {$bit < 6} {incr bit} { lappend kicks kick${bit}r kick${bit}f }
+lappend kicks kick_test
 
-set prow -26.0
-set nrow -52.0
+# TRIM SWITCHES AND BYPASS GATE, PMOS
+# Per bit an inverter code_b -> code_b_n and a pfet_01v8_hvt switch from vdd
+# to the bit's drain bus; then the test_en inverter and the pull-ups of the bypass gate.
+set bottom [channel ptop -12 [concat $codes $inverted test_en test_en_n timer]]
+set prow [expr {$bottom - 2.0}]
+set bottom [channel pbot [expr {$prow - 2.8}] [concat vdd $inverted test_en_n $dtrims bypass]]
 for {set bit 0} {$bit <= 6} {incr bit} {
     set x [expr {$bit * 5.0}]
     if {$bit < 6} {
@@ -235,45 +264,131 @@ for {set bit 0} {$bit <= 6} {incr bit} {
         set out test_en_n
     }
     mos inv_p$bit sky130_fd_pr__pfet_01v8 $x $prow 0.42 0.5 ptop $in vdd $out pbot
-    mos inv_n$bit sky130_fd_pr__nfet_01v8 $x $nrow 0.42 0.5 ntop $in vss $out nbot
 }
-rect nwell -3.0 [expr {$prow - 2.6}] 38.0 [expr {$prow + 1.6}]
-tap nsubdiff nsubdiffcont -2.5 37.5 [expr {$prow - 1.9}] [dict get $channels(pbot) vdd]
-tap psubdiff psubdiffcont -2.5 37.5 [expr {$nrow - 1.9}] [dict get $channels(nbot) vss]
+mos gate_p1 sky130_fd_pr__pfet_01v8_hvt 35.0 $prow 0.42 2 ptop timer vdd bypass pbot
+mos gate_p2 sky130_fd_pr__pfet_01v8 39.0 $prow 0.42 0.5 ptop test_en_n vdd bypass pbot
+rect nwell -3.0 [expr {$prow - 2.6}] 42.0 [expr {$prow + 1.6}]
+tap nsubdiff nsubdiffcont -2.5 41.5 [expr {$prow - 1.9}] pbot vdd
 
-# MIM CAPACITORS
+# TRIM INVERTERS, BYPASS GATE AND RE-ARM, NMOS
+set bottom [channel ntop [expr {$bottom - 1.0}] [concat $codes test_en test_en_n timer $kicks]]
+set nrow [expr {$bottom - 2.0}]
+set bottom [channel nbot [expr {$nrow - 2.8}] [concat vss $inverted test_en_n timer bypass gate_mid gate_low]]
+for {set bit 0} {$bit <= 6} {incr bit} {
+    set x [expr {$bit * 5.0}]
+    set in [expr {$bit < 6 ? "code$bit" : "test_en"}]
+    mos inv_n$bit sky130_fd_pr__nfet_01v8 $x $nrow 0.42 0.5 ntop $in vss ${in}_n nbot
+}
+mos gate_n1 sky130_fd_pr__nfet_01v8 35.0 $nrow 0.42 1 ntop timer gate_mid bypass nbot
+mos gate_n2 sky130_fd_pr__nfet_01v8 39.0 $nrow 0.42 1 ntop test_en_n gate_low gate_mid nbot
+set x 43.0
+foreach kick $kicks {
+    mos rearm_$kick sky130_fd_pr__nfet_01v8 $x $nrow 0.42 1 ntop $kick vss timer nbot
+    set x [expr {$x + 3.0}]
+}
+tap psubdiff psubdiffcont -2.5 [expr {$x - 1.5}] [expr {$nrow - 1.9}] nbot vss
+
+# LIMITER
+# Eight long nfets in series from gate_low to vss, gates on vcore, in two rows.
+set chain [list gate_low limit1 limit2 limit3 limit4 limit5 limit6 limit7 vss]
+for {set half 0} {$half < 2} {incr half} {
+    set bottom [channel ltop$half [expr {$bottom - 1.0}] {vcore}]
+    set lrow [expr {$bottom - 2.0}]
+    set bottom [channel lbot$half [expr {$lrow - 2.8}] [lsort -unique [concat [lrange $chain [expr {4 * $half}] [expr {4 * $half + 4}]] vss]]]
+    for {set step 0} {$step < 4} {incr step} {
+        set index [expr {4 * $half + $step}]
+        mos limit_$index sky130_fd_pr__nfet_01v8 [expr {8.0 + 18.0 * $step}] $lrow 0.42 15 ltop$half vcore \
+            [lindex $chain [expr {$index + 1}]] [lindex $chain $index] lbot$half
+    }
+    tap psubdiff psubdiffcont -2.5 [expr {8.0 + 18.0 * 3 + 8.5}] [expr {$lrow - 1.9}] lbot$half vss
+}
+
+# TIMER CURRENT AND KICK PULL-DOWNS
+# A native unit as in the array charges the timer; native pull-downs clear the kick nodes.
+set bottom [channel htop [expr {$bottom - 1.0}] {vss}]
+set hrow [expr {$bottom - 9.5}]
+set bottom [channel hbot [expr {$hrow - 10.5}] [concat vdd timer $kicks vss]]
+set x 3.0
+device timer_unit sky130_fd_pr__nfet_05v0_nvt $x $hrow {*}$native
+rect metal1 [expr {$x - 2.205}] [expr {$hrow + 7.3}] [expr {$x - 1.6}] [expr {$hrow + 7.89}]
+rect metal1 [expr {$x + 1.6}] [expr {$hrow + 7.3}] [expr {$x + 2.205}] [expr {$hrow + 7.89}]
+strip_down [expr {$x - 2.09}] $hrow hbot timer
+strip_down $x $hrow hbot vdd
+strip_down [expr {$x + 2.09}] $hrow hbot timer
+set x 10.0
+foreach kick $kicks {
+    mos pulldown_$kick sky130_fd_pr__nfet_05v0_nvt $x $hrow 1 4 htop vss vss $kick hbot
+    set x [expr {$x + 6.0}]
+}
+foreach side {-9.0 9.0} {
+    set y [expr {$hrow + $side}]
+    rect mvpsubdiff -2.5 [expr {$y - 0.3}] [expr {$x - 2.0}] [expr {$y + 0.3}]
+    rect mvpsubdiffcont -2.3 [expr {$y - 0.1}] [expr {$x - 2.2}] [expr {$y + 0.1}]
+    rect locali -2.5 [expr {$y - 0.2}] [expr {$x - 2.0}] [expr {$y + 0.2}]
+}
+foreach side {-9.0 9.0} { mcon -2.2 [expr {$hrow + $side}] }
+set ytrack [attach hbot vss -2.2]
+vwire metal1 -2.2 [expr {$hrow + 9.0}] $ytrack 0.34
+drop -2.2 $ytrack
+
+# FILTER
+# Two pseudo-resistor sections above the array, each in its own n-well tied
+# to its source, and the NMOS bypass switches. vfilt has the bottom track,
+# next to vss.
+set bottom [channel fbot 67.0 {vcore vmid vss vfilt}]
+set frow 69.8
+channel ftop [expr {$frow + 2.6}] {bypass vss}
+foreach {name x source drain} {ladder1 40.0 vcore vmid ladder2 56.0 vmid vfilt} {
+    mos $name sky130_fd_pr__pfet_01v8_hvt $x $frow 0.6 8 ftop vss $source $drain fbot
+    rect nwell [expr {$x - 6.2}] [expr {$frow - 1.5}] [expr {$x + 4.8}] [expr {$frow + 1.5}]
+    rect nsubdiff [expr {$x - 5.6}] [expr {$frow - 0.8}] [expr {$x - 5.1}] [expr {$frow + 0.8}]
+    rect nsubdiffcont [expr {$x - 5.435}] [expr {$frow - 0.6}] [expr {$x - 5.265}] [expr {$frow + 0.6}]
+    rect locali [expr {$x - 5.52}] [expr {$frow - 0.7}] [expr {$x - 5.18}] [expr {$frow + 0.7}]
+    mcon [expr {$x - 5.35}] $frow
+    hwire metal1 $frow [expr {$x - 5.35}] [expr {$x - 4.145}] 0.34
+}
+mos bypass1 sky130_fd_pr__nfet_01v8_lvt 66.0 $frow 0.42 0.15 ftop bypass vcore vmid fbot
+mos bypass2 sky130_fd_pr__nfet_01v8_lvt 68.5 $frow 0.42 0.15 ftop bypass vcore vfilt fbot
+tap psubdiff psubdiffcont 64.5 70.0 [expr {$frow - 1.6}] fbot vss
+
+close_channels
+
+# CAPACITORS
+# One column beside the bus, so that no track crosses another bottom plate.
 # The bottom plate's metal3 runs straight out to its spine; the top plate
 # leaves on metal4 above the plate and drops to a metal3 track.
 proc mim {name x y w l top bottom} {
     device $name sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l
     set plate_x [expr {$x - 0.73}]
-    set exit_y [expr {$y + $l / 2 + 2.0}]
-    rect metal4 [expr {$plate_x - 0.5}] [expr {$y + $l / 2 - 1.0}] [expr {$plate_x + 0.5}] [expr {$exit_y + 0.25}]
+    set exit_y [expr {$y + $l / 2.0 + 2.0}]
+    rect metal4 [expr {$plate_x - 0.5}] [expr {$y + $l / 2.0 - 1.0}] [expr {$plate_x + 0.5}] [expr {$exit_y + 0.25}]
     via3 $plate_x $exit_y
     track $top $exit_y [expr {$plate_x - 0.25}]
-    track $bottom $y [expr {$x + $w / 2 + 0.5}]
+    track $bottom $y [expr {$x + $w / 2.0 + 0.5}]
 }
 
-# FILTER
-# Scaled copy of the load from vcore to vfilt, bypassed by a transmission gate in test mode.
-mos bypass_p sky130_fd_pr__pfet_01v8 35.0 $prow 0.42 0.5 ptop test_en_n vcore vfilt pbot
-mos bypass_n sky130_fd_pr__nfet_01v8 35.0 $nrow 0.42 0.5 ntop test_en vcore vfilt nbot
-
-set filter_y -86.0
-channel ftop -66 {vss}
-channel fbot -106 {vcore vfilt}
-mos filter sky130_fd_pr__pfet_01v8_hvt 10.0 $filter_y 32.75 0.4 ftop vss vcore vfilt fbot
-rect nwell 7.5 [expr {$filter_y - 17.6}] 14.0 [expr {$filter_y + 17.6}]
-rect nsubdiff 12.5 [expr {$filter_y - 16}] 13.1 [expr {$filter_y + 16}]
-rect nsubdiffcont 12.7 [expr {$filter_y - 15.8}] 12.9 [expr {$filter_y + 15.8}]
-rect locali 12.6 [expr {$filter_y - 16}] 13.0 [expr {$filter_y + 16}]
-mcon 12.8 [expr {$filter_y - 15.5}]
-vwire metal1 12.8 [expr {$filter_y - 15.5}] [dict get $channels(fbot) vcore] 0.34
-drop 12.8 [dict get $channels(fbot) vcore]
-
-set mim_x 80.0
-for {set part 0} {$part < 4} {incr part} { mim core_cap$part $mim_x [expr {90 + 25 * $part}] 20 20 vcore vss }
-mim filter_cap $mim_x 190 10 10 vfilt vss
+set y 74.0
+foreach {name w top bottom} {
+    filter2 22 vfilt vss
+    filter1 22 vmid vss
+    timer 16 timer vss
+    gate 24 vdd bypass
+} {
+    set y [expr {$y + $w / 2.0 + 0.2}]
+    mim cap_$name [expr {$spine_x0 - 3.0 - $w / 2.0}] $y $w $w $top $bottom
+    set y [expr {$y + $w / 2.0 + 3.6}]
+}
+foreach kick $kicks {
+    if {$kick eq "kick_test"} {
+        set source test_en_n
+    } else {
+        set bit [string index $kick 4]
+        set source [expr {[string index $kick 5] eq "r" ? "code$bit" : "code${bit}_n"}]
+    }
+    set y [expr {$y + 2.7}]
+    mim cap_$kick [expr {$spine_x0 - 5.5}] $y 5 5 $source $kick
+    set y [expr {$y + 6.1}]
+}
 
 # SPINES
 foreach net $spine_order {
