@@ -53,14 +53,15 @@ proc device {name type x y args} {
 # tracks run from the devices to their spine.
 set spine_x0 0
 set spine_pitch 1.2
-# Bus order, left to right: vfilt last, beside the quiet vmid.
-set spine_order {vss vcore vdd}
+# Bus order, left to right. The filter's nodes come first: a track that ran past
+# other spines to reach them would pick up every net it crosses.
+set spine_order {vfilt vmid vss vcore vdd}
 foreach stem {dtrim code} { for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order $stem$bit } }
 for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order code${bit}_n }
 lappend spine_order test_en test_en_n timer bypass gate_mid gate_low
 for {set step 1} {$step < 8} {incr step} { lappend spine_order limit$step }
 for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order kick${bit}r kick${bit}f }
-lappend spine_order kick_test vmid vfilt
+lappend spine_order kick_test
 array set spine_span {}
 proc spine {net} {
     global spine_x0 spine_pitch spine_order
