@@ -397,17 +397,24 @@ foreach net $spine_order {
     vwire metal2 [spine $net] [expr {$low - 0.5}] [expr {$high + 0.5}] 0.5
 }
 
-# PORTS
-# Labelled on the spines, in the schematic's order.
+# LABELS
+# Ports in the schematic's order, then the inner nets, so that probes and
+# the extracted netlist keep the schematic's names.
 set index 1
 foreach net {vdd vss code0 code1 code2 code3 code4 code5 test_en vcore vfilt} {
-    if {[lsearch $spine_order $net] < 0} { continue }
     lassign $spine_span($net) low high
     set x [spine $net]
     rect metal2 [expr {$x - 0.25}] [expr {$low - 0.5}] [expr {$x + 0.25}] [expr {$low - 0.1}]
     label $net c metal2
     port make $index
     incr index
+}
+foreach net $spine_order {
+    if {[lsearch {vdd vss code0 code1 code2 code3 code4 code5 test_en vcore vfilt} $net] >= 0} { continue }
+    lassign $spine_span($net) low high
+    set x [spine $net]
+    rect metal2 [expr {$x - 0.25}] [expr {$low - 0.5}] [expr {$x + 0.25}] [expr {$low - 0.1}]
+    label $net c metal2
 }
 
 # OUTPUT
