@@ -5,14 +5,40 @@ The core is drawn by the Magic script layout/core.tcl (``make layout``),
 which places the kit's device generators and wires them in a fixed pattern.
 The native units sit in four rows between dummy columns, with the metal3
 tracks of vss, vcore, vdd and the six trim drain buses running over each row.
-The load stands beside the array in its own n-well. The trim switches, their
-inverters and the rest of the small devices sit in rows with a gate channel
-above and a source and drain channel below. Every track ends on a metal2
-spine in the bus on the right, where the ports are labelled.
+Each bit's units are placed in pairs mirrored about the array centre, and
+bit 0 shares the centre with one base unit. The load stands beside the array
+in its own n-well. The two pseudo-resistor sections and the bypass switches
+sit in a row above the array, each section in its own n-well tied to its
+source. The trim switches, their inverters, the bypass gate, the re-arm
+transistors, the limiter and the timer's native unit sit in rows below the
+array, with a gate channel above each row and a source and drain channel
+below it. The capacitors are stacked in one column. Every track ends on a
+metal2 spine in the bus on the right, where every net is labelled.
 
-Failures met while the layout was drawn, each with its cause and fix. The
-DRC and LVS results come from ``signoff run`` with ``--only drc,lvs`` on the
-drawn part, against a scratch netlist of the same devices.
+We ran ``signoff run signoff/wander_volt_core.toml`` on the drawn core,
+which judges the locked row psr_100k on the extracted netlist (bench
+``psr`` of that configuration, bench/psr_core.sp).
+
+========================================  ==================================
+Item                                      Result
+========================================  ==================================
+DRC, KLayout deck and Magic               no violation
+LVS                                       149 devices and 11 ports match
+psr_100k at tt, slow, fast (extracted)    64.6, 65.8, 69.1 dB (at least 30)
+core.area_um2                             68841
+core.wiring_fF                            3100
+========================================  ==================================
+
+The same bench on the schematic of the core gives 82.2 dB at tt
+(``signoff sim signoff/wander_volt_core.toml psr --corner tt --schematic``).
+The whole circuit with the extracted core gives 57.5 dB at tt on bench
+``psr`` of signoff/wander_volt.toml, and 11.2 ppm/C on bench ``tc`` at tt.
+Magic extracts capacitance only.
+
+Failures met while the layout was drawn follow, each with its cause and
+fix. Until the ladder filter reached the schematic, the DRC and LVS results
+came from ``signoff run`` with ``--only drc,lvs`` against a scratch netlist
+of the drawn part.
 
 Native units too far from a substrate tap
 -----------------------------------------
@@ -46,3 +72,41 @@ plate (capm.2b_a) and within 1.34 um of the capacitor (capm.11). The exit
 now sits 2 um above the plate. The capacitors are stacked in one column
 next to the spines, so that no track crosses another capacitor's bottom
 plate.
+
+Gate lengths read as integers
+----------------------------
+
+The first run with the new rows gave 15 via1 spacing errors and an LVS
+result with 36 nets too many. Tcl's expr divides integers as integers, so a
+gate length of 1 um gave a half length of 0, and the source and drain vias
+of those devices landed on the gate. Every half length and width is now
+divided by 2.0.
+
+Source and drain pads of the 0.15 um bypass switches
+----------------------------------------------------
+
+The source and drain strips of a 0.15 um gate are 0.44 um apart, and their
+0.4 um via pads came within 0.11 um of each other (met1.2, met2.2). The pads
+on a source or drain strip are now 0.26 um wide and run along the strip.
+
+Supply coupling onto vfilt through the bus
+------------------------------------------
+
+The first extracted core gave 50.9 dB at tt on bench ``psr`` of
+signoff/wander_volt_core.toml, against 82.2 dB on its schematic. vfilt and
+vmid had the last spines of the bus, so their tracks crossed about fifty
+other spines, picking up about 0.2 fF from each. The code lines and kick
+nodes among them follow the supply at this bench's operating point. The
+filter's nodes now take the first spines, and the rejection rose to
+64.6 dB. What is left on vfilt is 1.2 fF from vcore and 1.1 fF from the
+dtrim5 track over the array.
+
+Probes of inner nets under a schematic fault
+--------------------------------------------
+
+With the core's layout key in signoff/wander_volt.toml, the fault that
+returns the filter's output MIM to vdd was patched into the schematic
+alone. LVS then failed, and the benches' probe of the bypass node found no
+such net. Every spine now carries its net's label, and the fault's patch
+moves the capacitor in the layout as well, so that the extracted core
+carries it.
