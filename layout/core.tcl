@@ -1,5 +1,4 @@
-# Magic script for the core cell: places the kit's device generators and wires them.
-# Run from the repository root:
+# Run from the repository root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 
 set out build/layout
@@ -400,8 +399,9 @@ foreach net $spine_order {
 # LABELS
 # Ports in the schematic's order, then the inner nets, so that probes and
 # the extracted netlist keep the schematic's names.
+set ports {vdd vss code0 code1 code2 code3 code4 code5 test_en vcore vfilt}
 set index 1
-foreach net {vdd vss code0 code1 code2 code3 code4 code5 test_en vcore vfilt} {
+foreach net $ports {
     lassign $spine_span($net) low high
     set x [spine $net]
     rect metal2 [expr {$x - 0.25}] [expr {$low - 0.5}] [expr {$x + 0.25}] [expr {$low - 0.1}]
@@ -410,7 +410,7 @@ foreach net {vdd vss code0 code1 code2 code3 code4 code5 test_en vcore vfilt} {
     incr index
 }
 foreach net $spine_order {
-    if {[lsearch {vdd vss code0 code1 code2 code3 code4 code5 test_en vcore vfilt} $net] >= 0} { continue }
+    if {[lsearch -exact $ports $net] >= 0} { continue }
     lassign $spine_span($net) low high
     set x [spine $net]
     rect metal2 [expr {$x - 0.25}] [expr {$low - 0.5}] [expr {$x + 0.25}] [expr {$low - 0.1}]
