@@ -1,4 +1,4 @@
-* stab: buffer loop gain into 10 pF by Tian's double injection, mux off and on
+* stab: buffer loop gain into 10 pF by Tian's double injection, mux off and on, with and without 200 nA of DC load
 
 .include $ROOT/bench/fixtures.spice
 
@@ -28,6 +28,7 @@ cw_sig sig 0 10f
 cw_ref ref 0 10f
 cw_atest atest 0 30f
 cload vref 0 10p
+iload vref 0 0
 xrecv cmp recv vdd 0 receiver
 
 vprobe loop vref dc 0 ac 1
@@ -37,40 +38,48 @@ iprobe 0 loop dc 0 ac 0
 set num_threads=1
 let vdd_level = @vdd[dc]
 set levels = ( 0 $&vdd_level )
-foreach level $levels
-  alter vtest_en dc = $level
-  alter vprobe acmag = 1
-  alter iprobe acmag = 0
+set loads = ( 0 2e-7 )
+foreach load $loads
+  alter iload dc = $load
+  foreach level $levels
+    alter vtest_en dc = $level
+    alter vprobe acmag = 1
+    alter iprobe acmag = 0
 
 * voltage injection
-  ac dec 50 10m 100Meg
-  let tv = -v(vref) / v(loop)
-  set voltage_plot = $curplot
+    ac dec 50 100u 100Meg
+    let tv = -v(vref) / v(loop)
+    set voltage_plot = $curplot
 
 * current injection
-  alter vprobe acmag = 0
-  alter iprobe acmag = 1
-  ac dec 50 10m 100Meg
-  let ti = i(vprobe) / (1 - i(vprobe))
+    alter vprobe acmag = 0
+    alter iprobe acmag = 1
+    ac dec 50 100u 100Meg
+    let ti = i(vprobe) / (1 - i(vprobe))
 
 * loop gain
-  let gain = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
-  let gain_db = vdb(gain)
-  let phase = 180 / pi * cph(gain)
-  meas ac dc_gain find gain_db at=10m
-  meas ac unity when gain_db=0 fall=1
-  meas ac phase_at find phase at=unity
+    let gain = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
+    let gain_db = vdb(gain)
+    let phase = 180 / pi * cph(gain)
+    let dc_gain = -1
+    let unity = -1
+    let phase_at = 0
+    meas ac dc_gain find gain_db at=100u
+    meas ac unity when gain_db=0 fall=1
+    meas ac phase_at find phase at=unity
 
-* A DC phase away from zero means the loop was probed with the wrong sign.
-  let phase_dc = phase[0]
-  if abs(phase_dc) gt 10 or dc_gain lt 20
-    echo "stab: loop gain measure failed with test_en at $level V"
-    quit 1
+* A DC phase away from zero means the loop was probed with the wrong sign. The sweep starts at 100 uHz
+* because a loaded output stage at the slow corner puts the dominant pole near 10 mHz.
+    let phase_dc = phase[0]
+    if abs(phase_dc) gt 10 or dc_gain lt 20 or unity le 0 or phase_at ge 0
+      echo "stab: loop gain measure failed with test_en at $level V and $load A of load"
+      quit 1
+    end
+    let pm_deg = 180 + phase_at
+    echo "stab: test_en at $level V, $load A of load"
+    echo "pm_deg = $&pm_deg"
+    echo "ugf_hz = $&unity"
   end
-  let pm_deg = 180 + phase_at
-  echo "stab: test_en at $level V"
-  echo "pm_deg = $&pm_deg"
-  echo "ugf_hz = $&unity"
 end
 .endc
 .end

@@ -76,23 +76,32 @@ N 920 30 920 60 {lab=first}
 N 1020 30 1020 60 {lab=first}
 N 920 -190 920 -100 {lab=gp}
 N 920 -100 920 -30 {lab=gp}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -220 0 0 {name=M18 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -220 0 1 {name=l19 sig_type=std_logic lab=vdd}
+N 800 -250 800 -270 {lab=vdd}
+C {devices/lab_pin.sym} 800 -270 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 760 -220 0 0 {name=l21 sig_type=std_logic lab=pbias}
+N 800 -190 800 -100 {lab=gp}
+N 800 -100 920 -100 {lab=gp}
 N 920 -100 1020 -100 {lab=gp}
 N 1020 -100 1160 -100 {lab=gp}
 N 1020 -30 1020 -100 {lab=gp}
-T {one bias unit into gp, and the
-same unit out of first by M9} 700 -160 0 0 0.2 0.2 {}
+T {two bias units into gp (M8, M18)
+and the same two out of first by M9.
+Two units, not one, halve the noise
+that gp hands to the pull-up} 700 -160 0 0 0.2 0.2 {}
 T {M10 and M11 hold the sum of the two
 gate drives, so the idle device keeps
 about half its quiescent current} 760 100 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 1180 -330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -220 0 0 {name=M6 W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -220 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -220 0 0 {name=M6 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -220 0 1 {name=l22 sig_type=std_logic lab=vdd}
 N 1220 -250 1220 -270 {lab=vdd}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M7 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M7 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l24 sig_type=std_logic lab=vss}
 N 1220 230 1220 250 {lab=vss}
-C {devices/lab_pin.sym} 1220 250 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 250 0 1 {name=l25 sig_type=std_logic lab=vss}
 N 1160 -100 1160 -220 {lab=gp}
 N 1160 -220 1180 -220 {lab=gp}
 N 1140 60 1140 200 {lab=first}
@@ -115,59 +124,69 @@ above twice the crossover} 1240 240 0 0 0.2 0.2 {}
 T {Miller, 2.9 pF} 1380 120 0 0 0.2 0.2 {}
 T {CLASS-AB REFERENCES} 1560 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -220 0 0 {name=M12 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -220 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 -220 0 1 {name=l26 sig_type=std_logic lab=vdd}
 N 1620 -250 1620 -270 {lab=vdd}
-C {devices/lab_pin.sym} 1620 -270 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1580 -220 0 0 {name=l25 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1620 -270 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 -220 0 0 {name=l28 sig_type=std_logic lab=pbias}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M13 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M14 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 200 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=l30 sig_type=std_logic lab=vss}
 N 1620 230 1620 250 {lab=vss}
-C {devices/lab_pin.sym} 1620 250 0 1 {name=l28 sig_type=std_logic lab=vss}
-N 1620 -190 1620 -80 {lab=vbn}
+C {devices/lab_pin.sym} 1620 250 0 1 {name=l31 sig_type=std_logic lab=vss}
+N 1620 -190 1620 -120 {lab=vbn}
+N 1620 -120 1620 -80 {lab=vbn}
 N 1620 -80 1620 -30 {lab=vbn}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -220 0 0 {name=M19 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -220 0 1 {name=l32 sig_type=std_logic lab=vdd}
+N 1500 -250 1500 -270 {lab=vdd}
+C {devices/lab_pin.sym} 1500 -270 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1460 -220 0 0 {name=l34 sig_type=std_logic lab=pbias}
+N 1500 -190 1500 -120 {lab=vbn}
+N 1500 -120 1620 -120 {lab=vbn}
 N 1580 0 1560 0 {lab=vbn}
 N 1560 0 1560 -80 {lab=vbn}
 N 1560 -80 1620 -80 {lab=vbn}
-C {devices/lab_pin.sym} 1560 -80 0 0 {name=l29 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1560 -80 0 0 {name=l35 sig_type=std_logic lab=vbn}
 N 1620 30 1620 120 {lab=nmid}
 N 1620 120 1620 170 {lab=nmid}
 N 1580 200 1560 200 {lab=nmid}
 N 1560 200 1560 120 {lab=nmid}
 N 1560 120 1620 120 {lab=nmid}
-C {devices/lab_pin.sym} 1560 200 0 0 {name=l30 sig_type=std_logic lab=nmid}
+C {devices/lab_pin.sym} 1560 200 0 0 {name=l36 sig_type=std_logic lab=nmid}
 N 1620 120 1780 120 {lab=nmid}
 N 1780 120 1780 200 {lab=nmid}
 N 1780 200 1880 200 {lab=nmid}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -220 0 0 {name=M15 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -220 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1920 -220 0 1 {name=l37 sig_type=std_logic lab=vdd}
 N 1920 -250 1920 -270 {lab=vdd}
-C {devices/lab_pin.sym} 1920 -270 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1920 -270 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 0 0 0 {name=M16 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1920 0 0 1 {name=l33 sig_type=std_logic lab=pmid}
+C {devices/lab_pin.sym} 1920 0 0 1 {name=l39 sig_type=std_logic lab=pmid}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=M17 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 200 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 200 0 1 {name=l40 sig_type=std_logic lab=vss}
 N 1920 230 1920 250 {lab=vss}
-C {devices/lab_pin.sym} 1920 250 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 250 0 1 {name=l41 sig_type=std_logic lab=vss}
 N 1880 -220 1860 -220 {lab=pmid}
 N 1860 -220 1860 -150 {lab=pmid}
 N 1860 -150 1920 -150 {lab=pmid}
 N 1920 -190 1920 -150 {lab=pmid}
 N 1920 -150 1920 -30 {lab=pmid}
-C {devices/lab_pin.sym} 1860 -150 0 0 {name=l36 sig_type=std_logic lab=pmid}
+C {devices/lab_pin.sym} 1860 -150 0 0 {name=l42 sig_type=std_logic lab=pmid}
 N 1880 0 1860 0 {lab=vbp}
 N 1860 0 1860 80 {lab=vbp}
 N 1860 80 1920 80 {lab=vbp}
 N 1920 30 1920 80 {lab=vbp}
 N 1920 80 1920 170 {lab=vbp}
-C {devices/lab_pin.sym} 1920 170 0 1 {name=l37 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1920 170 0 1 {name=l43 sig_type=std_logic lab=vbp}
 T {M13, M14 copy M10, M7:
 vbn is two gate drives} 1640 30 0 0 0.2 0.2 {}
 T {M15, M16 copy M6, M11} 1940 -200 0 0 0.2 0.2 {}
-T {M9, M14, M17 share
-one 4 x 20 um geometry} 1640 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 120 -120 0 0 {name=l38 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 80 140 0 0 {name=l39 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 1350 300 0 1 {name=l40 sig_type=std_logic lab=first}
-C {devices/lab_pin.sym} 1160 -100 0 1 {name=l41 sig_type=std_logic lab=gp}
+T {M9, M14, M17 share one
+4 x 20 um geometry and
+carry the two units of
+M12 and M19} 1640 250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 -120 0 0 {name=l44 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 80 140 0 0 {name=l45 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1350 300 0 1 {name=l46 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 1160 -100 0 1 {name=l47 sig_type=std_logic lab=gp}
