@@ -107,3 +107,14 @@ crossover. With one bias unit the figure was 237 uV rms at tt (scratch
 deck of buffer and bias alone). Two units brought it to 185 uV rms there
 and 198 uV rms in bench ``noise``. A capacitor from gp to first gave 145
 uV rms but took the margin to 54 degrees (scratch deck), and was not kept.
+
+Box TC after the change
+-----------------------
+
+Bench ``tc`` gives 19.0 ppm/C at tt, 59.3 ppm/C at slow and 13.0 ppm/C at
+fast, against 6.9 and 21.8 ppm/C (tt, slow) with the first circuit's
+buffer. Both stay within the specification's 200 ppm/C and the 100 ppm/C
+stretch. The buffer's offset moves from 0.16 mV to 0.48 mV between the
+corners (bench ``buffer``), and its drift over temperature is the likely
+cause. Its split between the mirror and the class-AB sink has not been
+measured yet.
