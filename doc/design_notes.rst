@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while the first cut was built, each with its cause and fix.
+Failures met while the circuit was built, each with its cause and fix.
 All figures are on the schematic. Where a note names a bench, the figure
 comes from a ``signoff sim`` run of it; the others come from scratch decks
 made from such a run, as each note says. The buffer and comparator figures
@@ -96,3 +96,74 @@ Comparisons in ngspice control lines
 In a ``let`` line ngspice takes ``>`` as an output redirection, so a first
 search bench failed to build the code from its bits. The benches compare
 with ``gt`` and ``lt``.
+
+Bypass timer latched closed at power-up
+---------------------------------------
+
+The first timer had a keeper, a PMOS from vdd to the timer node with its
+gate on the bypass gate. In the first ``startup`` run at tt the timer sat
+at vdd 0.1 ms into the ramp and vfilt stayed at 27 mV (probed rerun of
+that deck). The bypass gate starts at 0 V, so the keeper was on from the
+start of the ramp and charged the timer before the bypass gate could rise.
+The keeper went, and the native copy alone holds the timer high, which
+also leaves the operating point with one solution.
+
+Bypass opened during the ramp at the fast corner
+------------------------------------------------
+
+The timer trips when its node passes about vdd less the threshold of an
+hvt PMOS, and at ff, 70 C its native copy reached that point while vdd was
+still ramping. The bypass gate never rose far enough above vcore to
+conduct, and vfilt came up through the ladder alone (vref settled in
+5.7 ms, bench ``startup`` at fast with a 0.3 pF timer). A native's
+current spreads about 50 times between the slow and fast corners, so no
+timer capacitor suits both a 100 us ramp at fast and 2 ms at slow. The
+bypass gate now has 1.2 pF to vdd, whose ramp current outruns its pull-down
+at ff, and the pull-down is a stack of eight long nfet_01v8 with their
+gates on vcore, whose current spreads only about 2.5 times. The bypass
+opens at about 0.2 ms at fast, 0.5 ms at tt and 1.8 ms at slow (probed
+reruns of ``startup``).
+
+vfilt pushed up by the test mux after start-up
+----------------------------------------------
+
+After the bypass opened, vfilt crept 2.7 mV above vcore over 5 ms at tt
+(probed ``startup`` rerun), although the operating point gave only -5 uV.
+The comparator's input node comes out of the ramp near vdd, and the mux's
+PMOS switch on vfilt then sat at a source-gate voltage near zero and leaked
+picoamps into the gigaohm node. The vfilt switch is now an NMOS alone
+followed by the transmission gate, and the node between them is held at
+vref while the switch is off, so the device on vfilt sees almost no
+voltage.
+
+Step in vref when test_en fell at the slow corner
+-------------------------------------------------
+
+The first ``rearm`` run gave a 1.8 mV step at slow. When test_en fell, the
+bypass gate's pull-down started to conduct at once, and the inversion
+charge of its eight long devices, whose gates are on vcore, moved vcore by
+1.1 mV while the bypass was still closed; the bypass then opened before
+the core had recovered. The falling edge of test_en now re-arms the timer
+like a code change, so the pull-down starts slowly with the timer and the
+bypass opens about one timer period later. The step is now 0.04 to
+0.06 mV (bench ``rearm``).
+
+gmin moved the filter's offset
+------------------------------
+
+With the ladder's devices at L = 15 um, vfilt less vcore moved by 67 uV at
+the slow corner between gmin of 1e-15 and 1e-16 S (bench ``filter``). The
+bypass switches and the mux switch put three reverse-biased junctions on
+the ladder, each carrying gmin times 0.7 V, and the ladder is 23 Gohm per
+section there. The sections are now 8 um long, which halves the
+resistance and leaves the filter's own attenuation at 100 kHz where it
+was, since that is set by the capacitive feedthrough, not by the
+resistance. The shift is now 36 uV at slow.
+
+Box TC with gmin of 1e-15
+-------------------------
+
+tc_box at tt was 19.1 ppm/C on the first circuit once every deck ran with
+gmin of 1e-15 S (bench ``tc`` before the filter changed), against 6.9 ppm/C
+with ngspice's default in the last signoff run of that circuit. We have
+not traced which junctions carried the difference. The row stays met.

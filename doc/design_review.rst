@@ -36,13 +36,13 @@ First review
        the corners, so a filter sized for the fast corner cannot start in
        2 ms at the slow one.
      - critical
-     - The pseudo-resistor is a scaled copy of the load, so its resistance
-       tracks the core current. The 30 dB at 100 kHz comes from the MIM on
-       vcore against the natives' drain overlap. A transmission gate
-       bypasses the filter in test mode.
-     - bench ``psr`` at every corner, with a second run that shorts the
-       filter through the bypass (``psr_bypass_100k_db``); rows ``psr_100k``
-       and ``startup_settle``
+     - First fixed with a single scaled copy of the load, which did not
+       filter (finding 10). The filter is now two long, narrow
+       pfet_01v8_hvt sections with 1 pF each, and a self-timed bypass
+       closes it at start-up, after dips, after code changes and in test
+       mode (findings 11, 19, 20, 21).
+     - rows ``psr_100k``, ``filter_atten_100k`` and ``startup_settle`` at
+       every corner; bench ``rearm``
    * - 3
      - Nothing holds the search off after power-up, so the first decisions
        fall while vref is still low and the code ends high.
@@ -123,12 +123,10 @@ Second review
        31 time constants rather than 5, which breaks 2 ms at the slow
        corner.
      - high
-     - One filter section whose pseudo-resistor is half the load, so its
-       saturated current is half the core current, into 0.2 pF plus the
-       buffer's gate. A second section was dropped, since its source sits
-       on the first section's output and it barely conducts while that
-       node is low.
-     - row ``startup_settle`` at the slow corner
+     - The ladder no longer charges through its pseudo-resistors at
+       start-up: the bypass ties every ladder node to vcore until the
+       timer has run out.
+     - row ``startup_settle`` at every corner
    * - 3
      - The trim budget takes the nominal largest step, but unit mismatch at
        the major transitions can double a step on some dies.
@@ -146,3 +144,125 @@ Second review
      - bench ``search`` reads the code through sdo and writes it back to
        the trim pins; Icarus test ``tests/rtl/tb_trim_logic.sv`` reads every
        code back
+
+Review of the first circuit
+---------------------------
+
+The first circuit was rerun with decks kept out of the project. The
+figures in the failing cases are that review's. Where the covering bench
+is named, its figures come from ``signoff run signoff/wander_volt.toml``
+on the schematic (bench ``rearm`` and ``filter`` at tt, slow and fast).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - The single-section filter added 1.4 dB at 100 kHz at tt and none at
+       fast; the 33.3 dB at vfilt came from the vcore MIM alone, and vfilt
+       was noisier than vcore.
+     - high
+     - Two sections of pfet_01v8_hvt, W 0.6 um, L 8 um, gate at vss and
+       well on the source side, with 1 pF of cap_mim_m3_1 at each node. The
+       vcore MIM is gone. The filter's own share at 100 kHz is 28.6 to
+       36.5 dB and the rejection at vfilt 54.3 to 59.6 dB.
+     - rows ``filter_atten_100k`` and ``psr_100k`` at every corner; the
+       planted fault that returns the output MIM to vdd
+   * - 11
+     - A gigaohm filter needs a bypass that opens only after vcore has
+       settled, re-arms on a supply dip, and leaves no injection or leakage
+       offset.
+     - high
+     - A timer in the core, a native unit charging 0.5 pF, holds the NMOS
+       bypass switches on until it trips; the bypass gate falls slowly
+       through a current-limited pull-down. Leakage offset at 70 C is at
+       most 0.13 mV, the step when the bypass opens 0.06 mV at most.
+     - rows ``startup_settle``, ``dip_settle``, ``filter_offset`` and
+       ``test_en_step``
+   * - 12
+     - sf and fs push vcore +84 and -90 mV, past the trim range.
+     - high
+     - No coarse trim in this circuit. The crossings and the process
+       statistics with mismatch measure the trim yield.
+     - ``make crossings`` (doc/crossings.rst)
+   * - 13
+     - The class-A buffer sourced only 21 nA with vref within 1% at slow,
+       and its pull-up took 172 of 229 nA at tt.
+     - high
+     - Class-AB output: the NMOS common-source output stays, and the
+       pull-up is driven by the loop through a floating pair. It sources
+       20 uA at slow; the supply current at tt is 0.167 uA.
+     - rows ``buffer_source`` and ``buffer_pm`` (also with 200 nA of load)
+       at every corner; row ``idd_off_stretch``
+   * - 14
+     - The buffer's NMOS mirror made 88 to 98% of vref's noise.
+     - medium
+     - The mirror is 8 um by 20 um per device. The 0.1 to 10 Hz noise fell
+       to 12 to 19 uV rms; the 10 Hz to 100 kHz noise is 100 to 196 uV rms,
+       above the first circuit's 146 uV at tt, because the class-AB control
+       adds noise near the loop's crossover.
+     - bench ``noise`` (estimate from .noise) at every corner; stretch rows
+       ``noise_lf`` and ``noise_hf``, the latter missed and listed
+   * - 15
+     - The supply current spreads from 28 nA at slow to 2.26 uA at fast,
+       since every bias follows the native.
+     - medium
+     - None in the specification, which holds typical only. The supply
+       current is printed at every corner: 0.018, 0.167 and 2.0 uA.
+     - stretch row ``idd_corners`` (aim 1 uA at fast, missed and listed)
+   * - 16
+     - The schematics were typed out by a shared writer and joined by
+       labels only.
+     - medium
+     - bias, buffer, comparator and test_mux are xschem schematics edited
+       in place. The core's array is typed out by its own script,
+       xschem/gen_core.py, committed beside its output. bench/core.sp is a
+       plain deck.
+     - read at the next review
+   * - 17
+     - A PMOS common-source output cannot be driven from the PMOS pair's
+       NMOS mirror.
+     - critical
+     - Not used. The class-AB control drives the pull-up (finding 13). The
+       buffer bench prints the first stage's headroom at every corner.
+     - bench ``buffer`` (``tail_vsd_v``, ``first_margin_v``)
+   * - 18
+     - ngspice's default gmin across the junctions on vfilt would put
+       millivolts on a gigaohm ladder.
+     - high
+     - Every deck runs with gmin of 1e-15 S (the configuration's spice
+       options). The offset moves at most 36 uV between 1e-15 and 1e-16 S.
+     - row ``filter_gmin`` at every corner
+   * - 19
+     - A code written after start-up would reach vfilt only through the
+       ladder, in 30 ms at tt and 0.2 s at slow.
+     - high
+     - Each edge of each code bit kicks its own node through a 50 fF MIM,
+       and an NMOS on that node discharges the timer. The kick nodes rest
+       at vss through native pull-downs, so nothing draws current at rest.
+     - row ``code_step_settle`` (code 0 to 13 in normal mode); bench
+       ``search``, where the pins take over from the search
+   * - 20
+     - While bypassed, vcore charges the ladder too, and a gate that snaps
+       off injects charge onto vfilt.
+     - high
+     - The vcore MIM is gone and the ladder holds 2 pF. The bypass gate
+       falls through a pull-down of eight long nfet_01v8 with their gates
+       on vcore, which takes 0.1 to 0.3 ms.
+     - rows ``startup_settle`` and ``test_en_step``
+   * - 21
+     - A latch in the timer can keep its state through a dip, settle closed
+       in an operating point, and a complementary bypass half turns on in
+       a dip.
+     - high
+     - The timer's state is the charge on its capacitor; a dip discharges
+       it through the native into vdd. The bypass is NMOS only and its gate
+       falls with vdd. The end of test mode re-arms the timer too.
+     - row ``dip_settle``; every normal-mode bench prints
+       ``bypass_gate_v`` from its operating point or run and fails if the
+       bypass conducts
