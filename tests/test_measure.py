@@ -242,3 +242,66 @@ def test_post_trim_dc_short_normal_mode(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "trim_dc", "0.700"]) == 1
+
+
+# BENCH REARM
+
+def rearm_rows(tau=2e-4, dip_error=0.1, code_error=-0.05, step=2e-4, bypass_end=0.0, closes=True):
+    """vref and the bypass gate through the three windows of bench rearm."""
+    rows = []
+    for k in range(2501):
+        time = k * 1e-5
+        vref, gate = 0.7, 0.0
+        for event, start, _ in measure.REARM_WINDOWS:
+            if event == "dip" and start <= time < 11e-3:
+                vref = 0.7 - dip_error * math.exp(-(time - start) / tau)
+            if event == "code" and start <= time < 17e-3:
+                vref = 0.7 - code_error * math.exp(-(time - start) / tau)
+            if event == "test_en" and time >= start:
+                vref = 0.7 + step
+            if closes and start + 2e-5 <= time < start + 1e-3:
+                gate = 1.8
+        if time > 24e-3:
+            gate = bypass_end
+        rows.append([time, vref, gate])
+    return rows
+
+
+def run_rearm(tmp_path, monkeypatch, rows):
+    write_pairs(tmp_path / "rearm.txt", rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return measure.main(["measure.py", "rearm", "0.01"])
+
+
+def test_post_rearm_known(tmp_path, monkeypatch, capsys):
+    assert run_rearm(tmp_path, monkeypatch, rearm_rows()) == 0
+    printed = capsys.readouterr().out
+    # 0.1 V falls to 7 mV after tau * ln(0.1 / 0.007); 0.05 V after tau * ln(0.05 / 0.007)
+    assert float(printed.split("dip_settle_ms = ")[1].split()[0]) == pytest.approx(0.2 * math.log(0.1 / 0.007), rel=0.05)
+    assert float(printed.split("code_settle_ms = ")[1].split()[0]) == pytest.approx(0.2 * math.log(0.05 / 0.007), rel=0.05)
+    assert float(printed.split("test_en_step_mv = ")[1].split()[0]) == pytest.approx(0.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("step", [2e-4, -2e-4])
+def test_post_rearm_step_either_sign(tmp_path, monkeypatch, capsys, step):
+    assert run_rearm(tmp_path, monkeypatch, rearm_rows(step=step)) == 0
+    assert float(capsys.readouterr().out.split("test_en_step_mv = ")[1].split()[0]) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_post_rearm_bypass_left_on(tmp_path, monkeypatch):
+    assert run_rearm(tmp_path, monkeypatch, rearm_rows(bypass_end=1.2)) == 1
+
+
+def test_post_rearm_bypass_never_closed(tmp_path, monkeypatch):
+    assert run_rearm(tmp_path, monkeypatch, rearm_rows(closes=False)) == 1
+
+
+def test_post_rearm_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["measure.py", "rearm", "0.01"]) == 1
+
+
+def test_post_rearm_truncated(tmp_path, monkeypatch):
+    assert run_rearm(tmp_path, monkeypatch, rearm_rows()[:1500]) == 1
