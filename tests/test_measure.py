@@ -253,13 +253,14 @@ def rearm_rows(tau=2e-4, dip_error=0.1, code_error=-0.05, step=2e-4, bypass_end=
         time = k * 1e-5
         vref, gate = 0.7, 0.0
         for event, start, _ in measure.REARM_WINDOWS:
-            if event == "dip" and start <= time < 11e-3:
+            begun = time >= start + 2e-5
+            if event == "dip" and begun and time < 11e-3:
                 vref = 0.7 - dip_error * math.exp(-(time - start) / tau)
-            if event == "code" and start <= time < 17e-3:
+            if event == "code" and begun and time < 17e-3:
                 vref = 0.7 - code_error * math.exp(-(time - start) / tau)
-            if event == "test_en" and time >= start:
+            if event == "test_en" and begun:
                 vref = 0.7 + step
-            if closes and start + 2e-5 <= time < start + 1e-3:
+            if closes and begun and time < start + 1e-3:
                 gate = 1.8
         if time > 24e-3:
             gate = bypass_end
