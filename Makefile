@@ -23,10 +23,9 @@ build/spice/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/spice $<
 	@test -s $@
 
-# The schematics and the core bench are typed out by their scripts
+# Cells still typed out by a script of their own
 schematics:
 	cd xschem && for script in gen_*.py; do $(PYTHON) $$script || exit 1; done
-	$(PYTHON) bench/gen_core_bench.py
 
 rtl: build/rtl/search_top.vvp
 
