@@ -167,3 +167,19 @@ tc_box at tt was 19.1 ppm/C on the first circuit once every deck ran with
 gmin of 1e-15 S (bench ``tc`` before the filter changed), against 6.9 ppm/C
 with ngspice's default in the last signoff run of that circuit. We have
 not traced which junctions carried the difference. The row stays met.
+
+Bypass never opened at ss, 2.0 V, 0 C
+-------------------------------------
+
+A scratch crossing run of ``startup`` at ss, 2.0 V, 0 C failed its bypass
+check at 12 ms. The timer trips about an hvt threshold below vdd, 1.05 V
+there, but the native copy charging it stalls near 0.9 V, where its body
+effect has cut its current to the leakage of the re-arm devices. A mirror
+of a small native (MT2 to MT5) now charges the timer to vdd while the
+bypass is closed, and a keeper (MT6) holds it there once the bypass has
+fallen. Both act through the bypass gate, so with the bypass closed the
+timer always trips, and the operating point keeps one solution. The same
+run showed the bypass gate's ramp current only 1.3 times the limiter's at
+ff, 1.6 V, 70 C, where vref took 1.5 ms to settle; the gate capacitor went
+to 2 pF and the limiter to twelve devices, and it now settles in 0.10 ms
+(scratch crossing runs of ``startup`` and ``rearm``).

@@ -15,8 +15,8 @@ LADDER_CAP = (22, 22)               # about 1 pF a node
 BYPASS_W, BYPASS_L = 0.42, 0.15
 TIMER_CAP = (16, 16)               # about 0.5 pF: trips at 2 to 3 times the core settling
 KICK_CAP = (5, 5)                   # about 50 fF against 10 fF on the kick node
-GATE_CAP = (24, 24)                # about 1.2 pF: its ramp current outruns the limiter at ff
-LIMITER_STACK, LIMITER_W, LIMITER_L = 8, 0.42, 15   # 7 to 17 nA in all
+GATE_CAP = (32, 32)                # about 2 pF: its ramp current is 3 times the limiter at ff, 1.6 V
+LIMITER_STACK, LIMITER_W, LIMITER_L = 12, 0.42, 15  # 4 to 10 nA in all
 
 JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
              'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
@@ -105,11 +105,18 @@ mos("MB1", "nfet_01v8_lvt", 1800, 1300, "vmid", "bypass", "vcore", "vss", BYPASS
 mos("MB2", "nfet_01v8_lvt", 2000, 1300, "vfilt", "bypass", "vcore", "vss", BYPASS_W, BYPASS_L)
 
 # TIMER
-# The timer's charge sits on CT alone: no latch, so the operating point has one solution.
+# The timer's charge sits on CT. The keeper and the mirror act only through the bypass gate, so the operating
+# point has one solution: with the bypass closed the mirror charges the timer until it trips.
 text("START-UP TIMER", 1400, 1500, 0.3)
 mos("MT1", "nfet_05v0_nvt", 1400, 1600, "vdd", "timer", "timer", "vss", NATIVE_W, NATIVE_L,
     "copy of a core unit; discharges into vdd in a dip")
 mim("CT", 1600, 1600, "timer", "vss", TIMER_CAP)
+mos("MT2", "nfet_05v0_nvt", 1800, 1900, "mirror_low", "vss", "vss", "vss", 1, 8,
+    "takes the timer past the trip point where MT1's body effect stops it")
+mos("MT3", "nfet_01v8", 1800, 1750, "mirror", "bypass", "mirror_low", "vss", 0.42, 0.5, "off once tripped")
+mos("MT4", "pfet_01v8", 1800, 1600, "mirror", "mirror", "vdd", "vdd", 0.42, 1)
+mos("MT5", "pfet_01v8", 2000, 1600, "timer", "mirror", "vdd", "vdd", 0.42, 1)
+mos("MT6", "pfet_01v8_hvt", 2000, 1450, "timer", "bypass", "vdd", "vdd", 0.55, 8, "keeper, on only once tripped")
 
 # BYPASS GATE
 # bypass = !(timer & !test_en), falling through a starved native so only overlap charge reaches vfilt.
