@@ -105,8 +105,9 @@ gate on the bypass gate. In the first ``startup`` run at tt the timer sat
 at vdd 0.1 ms into the ramp and vfilt stayed at 27 mV (probed rerun of
 that deck). The bypass gate starts at 0 V, so the keeper was on from the
 start of the ramp and charged the timer before the bypass gate could rise.
-The keeper went, and the native copy alone holds the timer high, which
-also leaves the operating point with one solution.
+The keeper went at first. It came back once the bypass gate had its
+capacitor to vdd (see the next notes), since the gate now rises with the
+ramp and holds the keeper off until the timer trips.
 
 Bypass opened during the ramp at the fast corner
 ------------------------------------------------
