@@ -23,10 +23,9 @@ build/spice/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/spice $<
 	@test -s $@
 
-# The schematics and the core bench are typed out by their scripts
+# The core, typed out by its own script
 schematics:
-	cd xschem && for script in gen_*.py; do $(PYTHON) $$script || exit 1; done
-	$(PYTHON) bench/gen_core_bench.py
+	$(PYTHON) xschem/gen_core.py
 
 # Magic draws the core from its script; stdin is closed so that a script error ends the run
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
