@@ -57,8 +57,8 @@ set spine_pitch 1.2
 set spine_order {vfilt vmid vss vcore vdd}
 foreach stem {dtrim code} { for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order $stem$bit } }
 for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order code${bit}_n }
-lappend spine_order test_en test_en_n timer bypass gate_mid gate_low
-for {set step 1} {$step < 8} {incr step} { lappend spine_order limit$step }
+lappend spine_order test_en test_en_n timer bypass mirror mirror_low gate_mid gate_low
+for {set step 1} {$step < 12} {incr step} { lappend spine_order limit$step }
 for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order kick${bit}r kick${bit}f }
 lappend spine_order kick_test
 array set spine_span {}
@@ -247,12 +247,13 @@ set kicks {}
 for {set bit 0} {$bit < 6} {incr bit} { lappend kicks kick${bit}r kick${bit}f }
 lappend kicks kick_test
 
-# TRIM SWITCHES AND BYPASS GATE, PMOS
+# TRIM SWITCHES, BYPASS GATE AND TIMER, PMOS
 # Per bit an inverter code_b -> code_b_n and a pfet_01v8_hvt switch from vdd
-# to the bit's drain bus; then the test_en inverter and the pull-ups of the bypass gate.
-set bottom [channel ptop -12 [concat $codes $inverted test_en test_en_n timer]]
+# to the bit's drain bus; then the test_en inverter, the pull-ups of the
+# bypass gate, the timer's mirror and its keeper.
+set bottom [channel ptop -12 [concat $codes $inverted test_en test_en_n timer mirror bypass]]
 set prow [expr {$bottom - 2.0}]
-set bottom [channel pbot [expr {$prow - 2.8}] [concat vdd $inverted test_en_n $dtrims bypass]]
+set bottom [channel pbot [expr {$prow - 2.8}] [concat vdd $inverted test_en_n $dtrims bypass mirror timer]]
 for {set bit 0} {$bit <= 6} {incr bit} {
     set x [expr {$bit * 5.0}]
     if {$bit < 6} {
@@ -267,13 +268,16 @@ for {set bit 0} {$bit <= 6} {incr bit} {
 }
 mos gate_p1 sky130_fd_pr__pfet_01v8_hvt 35.0 $prow 0.42 2 ptop timer vdd bypass pbot
 mos gate_p2 sky130_fd_pr__pfet_01v8 39.0 $prow 0.42 0.5 ptop test_en_n vdd bypass pbot
-rect nwell -3.0 [expr {$prow - 2.6}] 42.0 [expr {$prow + 1.6}]
-tap nsubdiff nsubdiffcont -2.5 41.5 [expr {$prow - 1.9}] pbot vdd
+mos mirror_p sky130_fd_pr__pfet_01v8 43.0 $prow 0.42 1 ptop mirror vdd mirror pbot
+mos timer_p sky130_fd_pr__pfet_01v8 47.0 $prow 0.42 1 ptop mirror vdd timer pbot
+mos keeper sky130_fd_pr__pfet_01v8_hvt 56.0 $prow 0.55 8 ptop bypass vdd timer pbot
+rect nwell -3.0 [expr {$prow - 2.6}] 62.0 [expr {$prow + 1.6}]
+tap nsubdiff nsubdiffcont -2.5 61.5 [expr {$prow - 1.9}] pbot vdd
 
-# TRIM INVERTERS, BYPASS GATE AND RE-ARM, NMOS
-set bottom [channel ntop [expr {$bottom - 1.0}] [concat $codes test_en test_en_n timer $kicks]]
+# TRIM INVERTERS, BYPASS GATE, RE-ARM AND MIRROR, NMOS
+set bottom [channel ntop [expr {$bottom - 1.0}] [concat $codes test_en test_en_n timer bypass $kicks]]
 set nrow [expr {$bottom - 2.0}]
-set bottom [channel nbot [expr {$nrow - 2.8}] [concat vss $inverted test_en_n timer bypass gate_mid gate_low]]
+set bottom [channel nbot [expr {$nrow - 2.8}] [concat vss $inverted test_en_n timer bypass gate_mid gate_low mirror mirror_low]]
 for {set bit 0} {$bit <= 6} {incr bit} {
     set x [expr {$bit * 5.0}]
     set in [expr {$bit < 6 ? "code$bit" : "test_en"}]
@@ -286,12 +290,15 @@ foreach kick $kicks {
     mos rearm_$kick sky130_fd_pr__nfet_01v8 $x $nrow 0.42 1 ntop $kick vss timer nbot
     set x [expr {$x + 3.0}]
 }
-tap psubdiff psubdiffcont -2.5 [expr {$x - 1.5}] [expr {$nrow - 1.9}] nbot vss
+mos mirror_n sky130_fd_pr__nfet_01v8 $x $nrow 0.42 0.5 ntop bypass mirror_low mirror nbot
+tap psubdiff psubdiffcont -2.5 [expr {$x + 1.5}] [expr {$nrow - 1.9}] nbot vss
 
 # LIMITER
-# Eight long nfets in series from gate_low to vss, gates on vcore, in two rows.
-set chain [list gate_low limit1 limit2 limit3 limit4 limit5 limit6 limit7 vss]
-for {set half 0} {$half < 2} {incr half} {
+# Twelve long nfets in series from gate_low to vss, gates on vcore, in three rows.
+set chain gate_low
+for {set step 1} {$step < 12} {incr step} { lappend chain limit$step }
+lappend chain vss
+for {set half 0} {$half < 3} {incr half} {
     set bottom [channel ltop$half [expr {$bottom - 1.0}] {vcore}]
     set lrow [expr {$bottom - 2.0}]
     set bottom [channel lbot$half [expr {$lrow - 2.8}] [lsort -unique [concat [lrange $chain [expr {4 * $half}] [expr {4 * $half + 4}]] vss]]]
@@ -304,10 +311,11 @@ for {set half 0} {$half < 2} {incr half} {
 }
 
 # TIMER CURRENT AND KICK PULL-DOWNS
-# A native unit as in the array charges the timer; native pull-downs clear the kick nodes.
+# A native unit as in the array charges the timer; native pull-downs clear
+# the kick nodes, and a long native sets the mirror's current.
 set bottom [channel htop [expr {$bottom - 1.0}] {vss}]
 set hrow [expr {$bottom - 9.5}]
-set bottom [channel hbot [expr {$hrow - 10.5}] [concat vdd timer $kicks vss]]
+set bottom [channel hbot [expr {$hrow - 10.5}] [concat vdd timer $kicks mirror_low vss]]
 set x 3.0
 device timer_unit sky130_fd_pr__nfet_05v0_nvt $x $hrow {*}$native
 rect metal1 [expr {$x - 2.205}] [expr {$hrow + 7.3}] [expr {$x - 1.6}] [expr {$hrow + 7.89}]
@@ -320,6 +328,9 @@ foreach kick $kicks {
     mos pulldown_$kick sky130_fd_pr__nfet_05v0_nvt $x $hrow 1 4 htop vss vss $kick hbot
     set x [expr {$x + 6.0}]
 }
+set x [expr {$x + 2.0}]
+mos mirror_foot sky130_fd_pr__nfet_05v0_nvt $x $hrow 1 8 htop vss vss mirror_low hbot
+set x [expr {$x + 8.0}]
 foreach side {-9.0 9.0} {
     set y [expr {$hrow + $side}]
     rect mvpsubdiff -2.5 [expr {$y - 0.3}] [expr {$x - 2.0}] [expr {$y + 0.3}]
@@ -355,6 +366,8 @@ close_channels
 
 # CAPACITORS
 # One column beside the bus, so that no track crosses another bottom plate.
+# The bypass gate's 32 x 32 um is drawn as two plates of 25.6 x 20 um, the
+# same area, since the kit's plate ends at 30 um.
 # The bottom plate's metal3 runs straight out to its spine; the top plate
 # leaves on metal4 above the plate and drops to a metal3 track.
 proc mim {name x y w l top bottom} {
@@ -372,11 +385,13 @@ foreach {name w top bottom} {
     filter2 22 vfilt vss
     filter1 22 vmid vss
     timer 16 timer vss
-    gate 24 vdd bypass
+    gate_a 25.6 vdd bypass
+    gate_b 25.6 vdd bypass
 } {
-    set y [expr {$y + $w / 2.0 + 0.2}]
-    mim cap_$name [expr {$spine_x0 - 3.0 - $w / 2.0}] $y $w $w $top $bottom
-    set y [expr {$y + $w / 2.0 + 3.6}]
+    set l [expr {$w < 25 ? $w : 20.0}]
+    set y [expr {$y + $l / 2.0 + 0.2}]
+    mim cap_$name [expr {$spine_x0 - 3.0 - $w / 2.0}] $y $w $l $top $bottom
+    set y [expr {$y + $l / 2.0 + 3.6}]
 }
 foreach kick $kicks {
     if {$kick eq "kick_test"} {
