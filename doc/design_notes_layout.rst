@@ -4,16 +4,19 @@ Layout notes of the core
 The core is drawn by the Magic script layout/core.tcl (``make layout``),
 which places the kit's device generators and wires them in a fixed pattern.
 The native units sit in four rows between dummy columns, with the metal3
-tracks of vss, vcore, vdd and the six trim drain buses running over each row.
-Each bit's units are placed in pairs mirrored about the array centre, and
-bit 0 shares the centre with one base unit. The load stands beside the array
-in its own n-well. The two pseudo-resistor sections and the bypass switches
-sit in a row above the array, each section in its own n-well tied to its
-source. The trim switches, their inverters, the bypass gate, the re-arm
-transistors, the limiter and the timer's native unit sit in rows below the
-array, with a gate channel above each row and a source and drain channel
-below it. The capacitors are stacked in one column. Every track ends on a
-metal2 spine in the bus on the right, where every net is labelled.
+tracks of vss, vcore, vdd and the six trim drain buses running over each
+row. Each bit's units are placed in pairs mirrored about the array centre,
+and bit 0 shares the centre with one base unit. The load stands beside the
+array in its own n-well. The two pseudo-resistor sections and the bypass
+switches sit in a row above the array, each section in its own n-well tied
+to its source. The trim switches, their inverters, the bypass gate, the
+re-arm transistors, the limiter, the timer's native unit, its mirror and its
+keeper sit in rows below the array, with a gate channel above each row and a
+source and drain channel below it. The capacitors are stacked in one column.
+The bypass gate's capacitor of 32 by 32 um is drawn as two plates of 25.6 by
+20 um with the same area, since the kit's generator stops at 30 um, and LVS
+merges them. Every track ends on a metal2 spine in the bus on the right,
+where every net is labelled.
 
 We ran ``signoff run signoff/wander_volt_core.toml`` on the drawn core,
 which judges the locked row psr_100k on the extracted netlist (bench
@@ -23,17 +26,21 @@ which judges the locked row psr_100k on the extracted netlist (bench
 Item                                      Result
 ========================================  ==================================
 DRC, KLayout deck and Magic               no violation
-LVS                                       149 devices and 11 ports match
-psr_100k at tt, slow, fast (extracted)    64.6, 65.8, 69.1 dB (at least 30)
-core.area_um2                             68841
-core.wiring_fF                            3100
+LVS                                       158 devices and 11 ports match
+psr_100k at tt, slow, fast (extracted)    64.2, 65.4, 68.4 dB (at least 30)
+core.area_um2                             78101
+core.wiring_fF                            3461
 ========================================  ==================================
 
-The same bench on the schematic of the core gives 82.2 dB at tt
+The same bench on the schematic of the core gives 81.4 dB at tt
 (``signoff sim signoff/wander_volt_core.toml psr --corner tt --schematic``).
-The whole circuit with the extracted core gives 57.5 dB at tt on bench
-``psr`` of signoff/wander_volt.toml, and 11.2 ppm/C on bench ``tc`` at tt.
-Magic extracts capacitance only.
+The whole circuit with the extracted core gives 52.4 dB at tt on bench
+``psr`` of signoff/wander_volt.toml. Bench ``tc`` of that configuration at
+tt gave no figure: its temperature and code sweep found the bypass gate at
+1.80 V and stopped, with the extracted core and with the schematic of the
+core alike, so the cause lies in the circuit and not in the layout. With the
+core before the timer's mirror and keeper, the same bench gave 11.2 ppm/C on
+the extracted core. Magic extracts capacitance only.
 
 Failures met while the layout was drawn follow, each with its cause and
 fix. Until the ladder filter reached the schematic, the DRC and LVS results
