@@ -11,7 +11,9 @@ xtest_en test_en_level test_en digital_pin
 xdut vdd 0 code0 code1 code2 code3 code4 code5 test_en vcore vfilt core
 
 * Buffer input in place of the buffer cell, which this configuration does not hold:
-* cgg of its input device XM3 (pfet_01v8_lvt, W 20, L 1) in weak inversion at tt, 48 fF.
+* cgg of the buffer's input device XM3 (pfet_01v8_lvt, W 20, L 1), 48 fF, from an
+* operating point of that device alone at tt with its source 0.45 V above its gate.
+* The follower bootstraps most of it, so the real load on vfilt is smaller.
 cbuffer vfilt 0 48f
 
 .control
