@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Icarus 13 in /usr/local/bin matches ngspice's d_cosim library; /usr/bin has an older one
 export PATH := /usr/local/bin:$(PATH)
 
-.PHONY: all netlists rtl schematics search signoff test pytest clean
+.PHONY: all netlists rtl schematics search signoff test pytest clean crossings mismatch
 
 all: netlists rtl
 
@@ -49,6 +49,36 @@ $(VENV)/bin/pytest:
 
 test: pytest all
 	$(VENV)/bin/python -m pytest tests
+
+# CROSSINGS AND MISMATCH
+# Outside CI. Each part reruns when the cells or the benches change, and the summary is written again from
+# what has been run. The process statistics take the trim_dc deck that signoff wrote at sf_room.
+CROSSINGS := build/crossings
+BENCH_INPUTS := $(NETLISTS) build/rtl/search_top.vvp spice/wander_volt.spice $(wildcard bench/*.sp) \
+	bench/fixtures.spice bench/measure.py bench/crossings.toml
+
+crossings: $(CROSSINGS)/runs/seconds $(CROSSINGS)/mc/seconds
+	$(PYTHON) bench/crossings_summary.py --runs $(CROSSINGS)/runs --mc $(CROSSINGS)/mc --mismatch build/mismatch \
+		--output doc/crossings.rst
+
+$(CROSSINGS)/runs/seconds: $(BENCH_INPUTS) bench/run_crossings.sh
+	sh bench/run_crossings.sh $(CROSSINGS)/runs
+
+$(CROSSINGS)/mc/seconds: $(CROSSINGS)/runs/seconds bench/process_mc.sh
+	sh bench/process_mc.sh $(CROSSINGS)/runs/trim_dc.sf_room/spec/trim_dc/sf_room/run.sp $(CROSSINGS)/mc 100
+
+# signoff empties its --out folder, so the log and the run time sit beside it
+mismatch: all
+	test -f $(CROSSINGS)/mc/seconds || { echo "make crossings first: doc/crossings.rst holds both"; exit 1; }
+	rm -rf build/mismatch
+	mkdir -p build/mismatch
+	start=$$(date +%s); \
+	signoff sim signoff/wander_volt.toml trim_dc --corner tt --samples 300 -j 2 --out build/mismatch/signoff \
+		> build/mismatch/trim_dc.log 2>&1 || { tail -20 build/mismatch/trim_dc.log; exit 1; }; \
+	git describe --always --dirty > build/mismatch/commit; \
+	echo $$(( $$(date +%s) - start )) > build/mismatch/seconds
+	$(PYTHON) bench/crossings_summary.py --runs $(CROSSINGS)/runs --mc $(CROSSINGS)/mc --mismatch build/mismatch \
+		--output doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -73,6 +73,16 @@ logic in Icarus):
 
 `make signoff` runs every configuration in signoff/ whole, as CI does.
 
+Two longer runs stay outside CI and write doc/crossings.rst, which is
+generated from them:
+
+    make crossings    # every bench at sf, fs, and the crossings of process, supply,
+                      # temperature and passives, then 100 samples of process and mismatch
+    make mismatch     # 300 mismatch samples of trim_dc at typical (after make crossings)
+
+They use bench/crossings.toml, a configuration with its own corners and no
+limits, which CI does not run.
+
 ## Layout of the repository
 
 | Folder | Contents |
