@@ -51,8 +51,9 @@ test: pytest all
 	$(VENV)/bin/python -m pytest tests
 
 # CROSSINGS AND MISMATCH
-# Outside CI. Each part reruns when the cells or the benches change, and the summary is written again from
-# what has been run. The process statistics take the trim_dc deck that signoff wrote at sf_room.
+# Outside CI. Each part reruns when the cells or the benches change, and doc/crossings.rst is written again
+# from every part, so make mismatch runs the crossings first if they are missing. The process statistics
+# take the trim_dc deck that signoff wrote at sf_room.
 CROSSINGS := build/crossings
 BENCH_INPUTS := $(NETLISTS) build/rtl/search_top.vvp spice/wander_volt.spice $(wildcard bench/*.sp) \
 	bench/fixtures.spice bench/measure.py bench/crossings.toml
@@ -68,8 +69,11 @@ $(CROSSINGS)/mc/seconds: $(CROSSINGS)/runs/seconds bench/process_mc.sh
 	sh bench/process_mc.sh $(CROSSINGS)/runs/trim_dc.sf_room/spec/trim_dc/sf_room/run.sp $(CROSSINGS)/mc 100
 
 # signoff empties its --out folder, so the log and the run time sit beside it
-mismatch: all
-	test -f $(CROSSINGS)/mc/seconds || { echo "make crossings first: doc/crossings.rst holds both"; exit 1; }
+mismatch: build/mismatch/seconds $(CROSSINGS)/mc/seconds
+	$(PYTHON) bench/crossings_summary.py --runs $(CROSSINGS)/runs --mc $(CROSSINGS)/mc --mismatch build/mismatch \
+		--output doc/crossings.rst
+
+build/mismatch/seconds: $(BENCH_INPUTS) signoff/wander_volt.toml signoff/wander_volt.limits.toml
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
 	start=$$(date +%s); \
@@ -77,8 +81,6 @@ mismatch: all
 		> build/mismatch/trim_dc.log 2>&1 || { tail -20 build/mismatch/trim_dc.log; exit 1; }; \
 	git describe --always --dirty > build/mismatch/commit; \
 	echo $$(( $$(date +%s) - start )) > build/mismatch/seconds
-	$(PYTHON) bench/crossings_summary.py --runs $(CROSSINGS)/runs --mc $(CROSSINGS)/mc --mismatch build/mismatch \
-		--output doc/crossings.rst
 
 clean:
 	rm -rf build
