@@ -282,7 +282,8 @@ def mismatch_section(rows):
     lines = heading("Mismatch, 300 samples", "-")
     lines += [
         "``signoff sim signoff/wander_volt.toml trim_dc --corner tt --samples 300`` drew mismatch",
-        "alone (the kit's tt_mm section) at 1.8 V and 27 C, on the schematic. CI runs 30 of these samples.",
+        "alone (MC_MM_SWITCH on, process statistics off) at tt, 1.8 V and 27 C, on the schematic.",
+        "CI runs 30 of these samples.",
         "",
     ]
     table_rows = []

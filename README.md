@@ -90,7 +90,7 @@ limits, which CI does not run.
 | xschem/ | leaf cells (core, bias, buffer, comparator, test_mux) and the scripts that still type some of them out |
 | spice/ | hand-written top level with wire loads |
 | rtl/ | trim_sar.sv, trim_shift.sv, trim_logic.sv |
-| bench/ | ngspice benches, their fixtures, the tester program for the search, and the measurement code |
+| bench/ | ngspice benches, their fixtures, the tester program for the search, the measurement code, and the crossing and mismatch runs |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | tests/ | pytest and Icarus tests, cases/ for their input files, faults/ for planted bugs |
 | doc/ | design review and design notes |
