@@ -77,6 +77,16 @@ The core drawn by Magic, written to build/layout/core.gds:
 
 `make signoff` runs every configuration in signoff/ whole, as CI does.
 
+Two longer runs stay outside CI and write doc/crossings.rst, which is
+generated from them:
+
+    make crossings    # every bench at sf, fs, and the crossings of process, supply,
+                      # temperature and passives, then 100 samples of process and mismatch
+    make mismatch     # 300 mismatch samples of trim_dc at typical (after make crossings)
+
+They use bench/crossings.toml, a configuration with its own corners and no
+limits, which CI does not run.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -85,7 +95,7 @@ The core drawn by Magic, written to build/layout/core.gds:
 | layout/ | Magic script that draws the core, and the script of its picture |
 | spice/ | hand-written top level with wire loads |
 | rtl/ | trim_sar.sv, trim_shift.sv, trim_logic.sv |
-| bench/ | ngspice benches, their fixtures, the tester program for the search, and the measurement code |
+| bench/ | ngspice benches, their fixtures, the tester program for the search, the measurement code, and the crossing and mismatch runs |
 | signoff/ | the signoff configurations (the whole circuit, and the drawn core alone), the locked limits and the pending list |
 | tests/ | pytest and Icarus tests, cases/ for their input files, faults/ for planted bugs |
 | doc/ | design review, design notes, layout notes and the picture of the core |
