@@ -13,7 +13,7 @@ export PATH := /usr/local/bin:$(PATH)
 
 .PHONY: all netlists rtl schematics layout search signoff test pytest clean crossings mismatch
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -64,7 +64,7 @@ test: pytest all
 # from every part, so make mismatch runs the crossings first if they are missing. The process statistics
 # take the trim_dc deck that signoff wrote at sf_room.
 CROSSINGS := build/crossings
-BENCH_INPUTS := $(NETLISTS) build/rtl/search_top.vvp spice/wander_volt.spice $(wildcard bench/*.sp) \
+BENCH_INPUTS := $(NETLISTS) build/layout/core.gds build/rtl/search_top.vvp spice/wander_volt.spice $(wildcard bench/*.sp) \
 	bench/fixtures.spice bench/measure.py bench/crossings.toml
 
 crossings: $(CROSSINGS)/runs/seconds $(CROSSINGS)/mc/seconds

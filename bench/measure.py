@@ -149,7 +149,14 @@ def trimmed_sweep(folder, search_file, search_columns, sweep_file, target):
 
 
 def post_tc(folder, target):
-    code, temperatures, values = trimmed_sweep(folder, "vref_27c.txt", 2, "vref_temp.txt", target)
+    search = read_columns(os.path.join(folder, "vref_27c.txt"), 2)
+    code = sar_pick([row[1] for row in search], target)
+    groups = {}
+    for row in read_columns(os.path.join(folder, "vref_temp.txt"), 2):
+        groups.setdefault(int(round(row[2])), []).append(row)
+    if code not in groups:
+        raise MeasureError(f"no temperature sweep at code {code}, the code the search picks")
+    temperatures, values = [row[0] for row in groups[code]], [row[1] for row in groups[code]]
     print(f"code = {code}")
     print(f"vref_min_v = {min(values):.6f}")
     print(f"vref_max_v = {max(values):.6f}")

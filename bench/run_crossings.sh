@@ -4,7 +4,7 @@
 set -eu
 out=${1:-build/crossings/runs}
 corners="sf_cold sf_room sf_hot fs_cold fs_room fs_hot ff_low_hot ss_high_cold ss_passives_low ff_passives_high"
-benches="trim_dc tc core buffer comparator line startup psr stab search idd"
+benches="trim_dc tc core buffer comparator line startup psr filter rearm stab search idd"
 
 rm -rf "$out"
 mkdir -p "$out"

@@ -306,3 +306,11 @@ def test_post_rearm_missing(tmp_path, monkeypatch):
 
 def test_post_rearm_truncated(tmp_path, monkeypatch):
     assert run_rearm(tmp_path, monkeypatch, rearm_rows()[:1500]) == 1
+
+
+def test_post_tc_sweep_at_another_code(tmp_path, monkeypatch):
+    codes = linear_codes()
+    write_pairs(tmp_path / "vref_27c.txt", [[27, value, code] for code, value in enumerate(codes)])
+    write_pairs(tmp_path / "vref_temp.txt", [[temperature, 0.7, 31] for temperature in range(0, 71, 10)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "tc", "0.700"]) == 1
