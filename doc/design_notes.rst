@@ -184,3 +184,18 @@ run showed the bypass gate's ramp current only 1.3 times the limiter's at
 ff, 1.6 V, 70 C, where vref took 1.5 ms to settle; the gate capacitor went
 to 2 pF and the limiter to twelve devices, and it now settles in 0.10 ms
 (scratch crossing runs of ``startup`` and ``rearm``).
+
+DC sweeps settled with the bypass closed
+----------------------------------------
+
+Once the timer had its mirror and keeper, bench ``tc`` failed its bypass
+check: at one point of its temperature and code sweep (code 8, 30 C, tt,
+schematic) ngspice returned the bypass gate at 1.8 V, the timer at 0.3 mV
+and one kick node at 1.45 V, where that node's native pull-down would sink
+about a nanoamp with nothing to feed it. A fresh operating point at the same
+code and temperature gave the bypass open. The timer and the kick nodes are
+held at DC by nanoamp devices alone, and the sweep leaned on gmin stepping
+at almost every point. Every node now has 1e15 ohm to ground (rshunt), 1 fA
+at 1 V, and a DC point may take 200 iterations (itl2). The sweep from 0 to
+70 C then ran only at the picked code, which cut the bench from 5.5 min to
+44 s at tt on the extracted core, with the same tc_box of 19.9 ppm/C.
