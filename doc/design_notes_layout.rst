@@ -35,12 +35,11 @@ core.wiring_fF                            3461
 The same bench on the schematic of the core gives 81.4 dB at tt
 (``signoff sim signoff/wander_volt_core.toml psr --corner tt --schematic``).
 The whole circuit with the extracted core gives 52.4 dB at tt on bench
-``psr`` of signoff/wander_volt.toml. Bench ``tc`` of that configuration at
-tt gave no figure: its temperature and code sweep found the bypass gate at
-1.80 V and stopped, with the extracted core and with the schematic of the
-core alike, so the cause lies in the circuit and not in the layout. With the
-core before the timer's mirror and keeper, the same bench gave 11.2 ppm/C on
-the extracted core. Magic extracts capacitance only.
+``psr`` of signoff/wander_volt.toml. Bench ``tc`` of that configuration
+first gave no figure, with the extracted core and with its schematic alike;
+the cause lay in the DC sweeps of the circuit, not in the layout (see the
+design notes, "DC sweeps settled with the bypass closed"). It now gives
+19.9 ppm/C at tt on the extracted core. Magic extracts capacitance only.
 
 Failures met while the layout was drawn follow, each with its cause and
 fix. Until the ladder filter reached the schematic, the DRC and LVS results

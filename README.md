@@ -4,8 +4,9 @@ wander-volt is a trimmed nanowatt voltage reference for the always-on domain
 of a SKY130 sensor-node chip. A native nfet_05v0_nvt with its gate tied to its
 source drives a diode-connected pfet_01v8_hvt, and the pair sits at its own
 zero-TC point, 0.700 V. A 6-bit binary-weighted trim of the native's width
-sets the value, a pseudo-resistor RC filter cleans it, and a unity-gain
-two-stage Miller buffer drives 10 pF. In test mode the tester forces the
+sets the value. Two long, narrow pfet_01v8_hvt pseudo-resistors with 1 pF of
+MIM at each node filter the core voltage, and a unity-gain two-stage Miller
+buffer with a class-AB output drives 10 pF. In test mode the tester forces the
 target on atest, and a successive-approximation search in SystemVerilog finds
 the trim code with the buffer inside the loop. The tester reads the code out
 on sdo and writes it to the trim pins.
@@ -13,48 +14,75 @@ on sdo and writes it to the trim pins.
 ```
                  code[5:0] (trim pins, or the search in test mode)
                     |
- vdd --[ native array 5+1+2+...+32 units, gate = source ]--+-- vcore --[ pseudo-R ]--+-- vfilt --[ buffer, unity ]--+-- vref (10 pF)
-                                                           |    |   [ bypass TG, test_en ]  |  |                      |
-                                            [ pfet_01v8_hvt diode ]  MIM                 MIM  |                      |
-                                                          vss                                 +------[ test_mux ]-----+
- vdd --[ bias: replica native ]--> buffer, comparator (test mode only)                               |        |
-                                                                        atest (tester) --------------+   [ comparator ]-- cmp --[ trim_sar, trim_shift ]-- sdo, done
+ vdd --[ native array 5+1+2+...+32 units, gate = source ]--+-- vcore --[ pseudo-R ]--+--[ pseudo-R ]--+-- vfilt --[ buffer, unity ]--+-- vref (10 pF)
+                                                           |                         |  MIM           |  MIM      |                  |
+                                            [ pfet_01v8_hvt diode ]          [ NMOS bypass across the ladder ]    |                  |
+                                                          vss                   closed by the start-up timer      +---[ test_mux ]---+
+                                                                                 or by test_en                          |        |
+ vdd --[ bias: replica native ]--> buffer, comparator (test mode only)    atest (tester) -----------------------------+   [ comparator ]-- cmp --[ trim_sar, trim_shift ]-- sdo, done
 ```
+
+## Filter bypass
+
+The ladder is gigaohms, so an NMOS bypass ties each of its nodes to vcore
+while the core settles. A timer in the core, a copy of a native unit charging
+0.5 pF, holds the bypass until it trips, and the bypass gate then falls
+through a current-limited pull-down (about 0.7 ms at the slow corner, in a
+probed rerun of bench startup on the schematic), so only overlap charge
+reaches vfilt. The bypass closes again after a supply dip (its gate has 2 pF
+to vdd), after any edge of a code bit and at the end of test mode (each of
+these discharges the timer through a small MIM and an NMOS), and it stays
+closed while test_en is high. Once open it draws no current. Every
+normal-mode bench checks that the bypass is open.
 
 ## Results
 
-All figures below are on the schematic (no block is drawn yet) and come from
-`signoff run signoff/wander_volt.toml` on 2026-12-25. The corners are tt
-(1.8 V, 27 C), slow (ss, 1.6 V, 0 C) and fast (ff, 2.0 V, 70 C). No figure
-comes from an extracted layout or from a model yet.
+The figures below come from `make signoff` (`signoff run` on both
+configurations) on 2026-12-25. The core is simulated on its extracted layout
+(capacitance only); the bias, buffer, comparator and test_mux are schematics
+with estimated wire loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.6 V,
+0 C, passives high) and fast (ff, 2.0 V, 70 C, passives low). No figure
+comes from a model yet.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Supply current, test mode off, code 63 | at most 0.5 uA | 0.257 uA | tt only | met |
-| Supply current, stretch | at most 0.25 uA | 0.257 uA | tt only | missed (stretch) |
-| Box TC, 0 to 70 C, after trim | at most 200 ppm/C | 6.9 ppm/C | 21.8 ppm/C (slow) | met on the schematic, extracted core not drawn |
-| vref after the search, whole circuit, at tt | 0.6895 to 0.7105 V | 0.69942 V | tt only | met |
-| vref after the search, at 27 C | 0.6895 to 0.7105 V | 0.69942 V | 0.69874 V (fast) | met |
-| vref at the picked code, 30 mismatch samples | 0.6895 to 0.7105 V | 0.69723 to 0.70144 V | tt only | met |
-| Line sensitivity, 1.6 to 2.0 V | at most 1 %/V | 0.100 %/V | 0.137 %/V (slow) | met |
-| Supply rejection at 100 kHz at vfilt | at least 30 dB | 33.3 dB | 33.3 dB (tt) | met on the schematic, extracted core not drawn |
-| Buffer phase margin into 10 pF, mux off and on | at least 45 deg | 65.6 deg | 63.3 deg (fast) | met |
-| Settling to 1% after a 100 us supply ramp | at most 2 ms | 0.14 ms | 1.32 ms (slow) | met |
-| Largest code step, 30 mismatch samples (project row) | at most 1.09 % | 0.76 to 0.85 % | tt only | met |
-| Zero-TC point of the core at code 13 (project row) | 0.690 to 0.710 V | 0.6997 V | tt only | met |
-| Buffer settling after the ramp (project row) | at most 500 us | 114 us | 211 us (slow) | met |
-| Comparator output, test mode off (project row) | at most 0.18 V | 0.07 uV | 0.23 uV (fast) | met |
+| Supply current, test mode off, code 63 | at most 0.5 uA (stretch 0.25) | 0.166 uA | tt only | met, stretch met |
+| Box TC, 0 to 70 C, after trim | at most 200 ppm/C (stretch 100) | 19.9 ppm/C | 47.9 ppm/C (slow) | met, stretch met |
+| vref after the search, whole circuit, at tt | 0.6895 to 0.7105 V | 0.69846 V | tt only | met |
+| vref after the search, at 27 C | 0.6895 to 0.7105 V | 0.69846 V | 0.69846 V (tt) | met |
+| vref at the picked code, 30 mismatch samples | 0.6895 to 0.7105 V | 0.69753 to 0.70125 V | tt only | met |
+| Line sensitivity, 1.6 to 2.0 V | at most 1 %/V | 0.174 %/V | 0.228 %/V (fast) | met |
+| Supply rejection at 100 kHz at vfilt | at least 30 dB | 52.4 dB | 52.4 dB (tt) | met |
+| Buffer phase margin into 10 pF, mux off and on, 0 and 200 nA load | at least 45 deg | 57.4 deg | 56.2 deg (fast) | met |
+| Settling to 1% after a 100 us supply ramp | at most 2 ms | 0.10 ms | 0.99 ms (slow) | met |
+| Supply rejection at vfilt, core alone (wander_volt_core) | at least 30 dB | 64.0 dB | | met; DRC clean, LVS match |
+| Filter's own attenuation at 100 kHz (project row) | at least 20 dB | | 33.2 dB (fast) | met |
+| vfilt less vcore at DC, leakage at 70 C (project row) | at most 0.5 mV | | 0.17 mV (slow) | met |
+| Move of that offset between gmin 1e-15 and 1e-16 S (project row) | at most 50 uV | | 38 uV (slow) | met |
+| Settling after a dip to 0.4 V for 200 us (project row) | at most 2 ms | | 1.66 ms (slow) | met |
+| Settling after a code step from 0 to 13 (project row) | at most 2 ms | | 0.27 ms (fast) | met |
+| Step in vref when test_en falls (project row) | at most 0.5 mV | | 0.39 mV (slow) | met |
+| DC load sourced with vref within 1% (project row) | at least 200 nA | | 20.5 uA (slow) | met |
+| Largest code step, 30 mismatch samples (project row) | at most 1.09 % | 0.77 to 0.82 % | tt only | met |
+| Zero-TC point of the core at code 13 (project row) | 0.690 to 0.710 V | 0.7017 V | tt only | met |
+| Buffer settling after the ramp (project row) | at most 500 us | | 112 us (slow) | met |
+| Comparator output, test mode off (project row) | at most 0.18 V | | 0.22 uV (fast) | met |
+| Supply current at every corner (stretch aim) | at most 1 uA | 0.166 uA | 1.99 uA (fast) | missed (stretch) |
+| vref noise 0.1 to 10 Hz, estimate from .noise (stretch) | at most 20 uV rms | | 19.3 uV rms (tt) | met (stretch) |
+| vref noise 10 Hz to 100 kHz, estimate from .noise (stretch) | at most 150 uV rms | | 195 uV rms (tt) | missed (stretch) |
 | Model against transistors | at most 0.5 % | | | not built |
 | Logic bench, reset test, flow slack and routing | | | | not built |
 
 signoff/pending lists every row, cell and fault that is not met or not built
-yet, with its reason, and CI prints it.
+yet, with its reason, and CI prints it. The crossings of process, supply and
+temperature outside the three corners, and 300 mismatch samples, are in
+doc/crossings.rst.
 
 ## Tools
 
 The project needs these tools on the machine: ngspice (with d_cosim and its
-Icarus library), xschem, Icarus Verilog 13, Python 3 with pytest, GNU make,
-the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command that
+Icarus library), xschem, Magic, Netgen, KLayout, Icarus Verilog 13, Python 3
+with pytest, GNU make, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command that
 judges the benches against the specification's limits. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending.
