@@ -64,6 +64,7 @@ test: pytest all
 # from every part, so make mismatch runs the crossings first if they are missing. The process statistics
 # take the trim_dc deck that signoff wrote at sf_room.
 CROSSINGS := build/crossings
+JOBS ?= 2                # signoff runs at once for make mismatch
 BENCH_INPUTS := $(NETLISTS) build/layout/core.gds build/rtl/search_top.vvp spice/wander_volt.spice $(wildcard bench/*.sp) \
 	bench/fixtures.spice bench/measure.py bench/crossings.toml
 
@@ -86,7 +87,7 @@ build/mismatch/seconds: $(BENCH_INPUTS) signoff/wander_volt.toml signoff/wander_
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
 	start=$$(date +%s); \
-	signoff sim signoff/wander_volt.toml trim_dc --corner tt --samples 300 -j 2 --out build/mismatch/signoff \
+	signoff sim signoff/wander_volt.toml trim_dc --corner tt --samples 300 -j $(JOBS) --out build/mismatch/signoff \
 		> build/mismatch/trim_dc.log 2>&1 || { tail -20 build/mismatch/trim_dc.log; exit 1; }; \
 	git describe --always --dirty > build/mismatch/commit; \
 	echo $$(( $$(date +%s) - start )) > build/mismatch/seconds
