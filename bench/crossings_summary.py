@@ -20,7 +20,8 @@ CORNERS = [
     ("ss_passives_low", "ss, 1.6 V, 0 C, resistors and capacitors low"),
     ("ff_passives_high", "ff, 2.0 V, 70 C, resistors and capacitors high"),
 ]
-BENCHES = ["trim_dc", "tc", "core", "buffer", "comparator", "line", "startup", "psr", "stab", "search", "idd"]
+BENCHES = ["trim_dc", "tc", "core", "buffer", "comparator", "line", "startup", "psr", "filter", "rearm", "stab",
+           "search", "idd"]
 MAIN = [("trim_dc", "code"), ("trim_dc", "vref_trimmed_v"), ("search", "vref_trimmed_v"), ("tc", "tc_box_ppm"),
         ("line", "ls_pct_per_v"), ("psr", "psr_100k_db"), ("stab", "pm_deg"), ("startup", "settle_ms"),
         ("core", "ztc_v"), ("idd", "idd_off_ua")]
@@ -194,8 +195,10 @@ def crossings_section(runs):
         "Every bench ran once at each corner below, outside CI, through",
         "``signoff sim bench/crossings.toml BENCH --corner NAME``. That configuration",
         "has the benches of the CI configuration and no limits, so nothing is judged",
-        "there. All figures are on the schematic. Benches core and tc sweep 0 to 70 C",
-        "themselves, so their figures do not change with the corner's temperature.",
+        "there. The core is simulated on its extracted layout (capacitance only), the",
+        "other blocks on their schematics; bench core simulates its own devices. Benches",
+        "core and tc sweep 0 to 70 C themselves, so their figures do not change with the",
+        "corner's temperature.",
         "",
     ]
     lines += table(["Corner", "Process, supply, temperature"], [[name, words] for name, words in CORNERS])
@@ -243,8 +246,8 @@ def process_section(samples, controls):
     lines += [
         f"The trim_dc deck ran on {len(samples)} samples of the kit's process statistics with mismatch",
         "(the ``mc`` section of the kit's combined model library, with MC_MM_SWITCH set after it),",
-        "with ``.option seed`` set to the sample's number, at 1.8 V and 27 C, on the schematic",
-        "(``bench/process_mc.sh``). vref is read in normal mode at the code that the search",
+        "with ``.option seed`` set to the sample's number, at 1.8 V and 27 C, with the core",
+        "extracted and the other blocks on their schematics (``bench/process_mc.sh``). vref is read in normal mode at the code that the search",
         "would pick from the test-mode sweep and the comparator offset, as in bench trim_dc.",
         "Probe devices in the deck show that both draws move. Two control runs with mismatch",
         "off (seeds 1 and 2, process alone) move the current of a 7/0.15 um nfet_01v8 by",
@@ -282,7 +285,8 @@ def mismatch_section(rows):
     lines = heading("Mismatch, 300 samples", "-")
     lines += [
         "``signoff sim signoff/wander_volt.toml trim_dc --corner tt --samples 300`` drew mismatch",
-        "alone (MC_MM_SWITCH on, process statistics off) at tt, 1.8 V and 27 C, on the schematic.",
+        "alone (MC_MM_SWITCH on, process statistics off) at tt, 1.8 V and 27 C, with the core",
+        "extracted and the other blocks on their schematics.",
         "CI runs 30 of these samples.",
         "",
     ]
@@ -318,7 +322,11 @@ def write(runs_folder, mc_folder, mismatch_folder, notes):
     lines += notes
     lines += crossings_section(runs)
     lines += process_section(samples, controls)
-    if mismatch_folder and os.path.isdir(mismatch_folder):
+    if mismatch_folder and os.path.isdir(mismatch_folder) and not os.path.exists(os.path.join(mismatch_folder, "seconds")):
+        lines += heading("Mismatch, 300 samples", "-")
+        lines += ["``make mismatch`` was started for this file but did not finish, so no figure of it is",
+                  "recorded here.", ""]
+    elif mismatch_folder and os.path.isdir(mismatch_folder):
         lines += mismatch_section(read_mismatch(mismatch_folder))
     else:
         lines += heading("Mismatch, 300 samples", "-")
@@ -330,12 +338,14 @@ def run_notes(folders):
     """Commit and run time of each part, from the files that make leaves beside the runs."""
     lines = []
     for label, folder in folders:
-        if folder and os.path.isdir(folder):
+        if folder and os.path.isdir(folder) and not os.path.exists(os.path.join(folder, "seconds")):
+            lines.append(f"- {label}: started, did not finish.")
+        elif folder and os.path.isdir(folder):
             commit = read_text(os.path.join(folder, "commit")).strip()
             seconds = read_text(os.path.join(folder, "seconds")).strip()
             if not seconds.isdigit():
                 raise SummaryError(f"{folder}/seconds: not a number")
-            lines.append(f"- {label}: commit {commit}, {int(seconds) / 60:.1f} minutes with two ngspice runs at a time.")
+            lines.append(f"- {label}: commit {commit}, {int(seconds) / 60:.1f} minutes.")
     return ["The runs behind this file:", ""] + lines + [""] if lines else []
 
 

@@ -176,3 +176,14 @@ def test_main_fails_without_runs(tmp_path):
                          "--output", str(output)])
     assert code == 1
     assert not output.exists()
+
+
+def test_unfinished_mismatch_is_said(tmp_path):
+    runs, samples, mismatch = str(tmp_path / "runs"), str(tmp_path / "mc"), tmp_path / "mismatch"
+    make_runs(runs)
+    make_samples(samples, [0.700, 0.705, 0.701])
+    make_controls(samples)
+    mismatch.mkdir()
+    text = summary.write(runs, samples, str(mismatch), summary.run_notes([("Mismatch, 300 samples", str(mismatch))]))
+    assert "- Mismatch, 300 samples: started, did not finish." in text
+    assert "did not finish, so no figure of it is" in text
