@@ -64,7 +64,7 @@ def read_run(folder, bench, corner):
     figures = None
     for line in log.splitlines():
         prefix = f"{bench} {corner}: "
-        if line.startswith(prefix):
+        if line.startswith(prefix) and status == 0:
             figures = parse_figures(line[len(prefix):], f"{stem}.log")
     if status == 0 and figures is not None:
         return {"figures": figures, "seconds": seconds, "error": None}

@@ -199,3 +199,18 @@ at almost every point. Every node now has 1e15 ohm to ground (rshunt), 1 fA
 at 1 V, and a DC point may take 200 iterations (itl2). The sweep from 0 to
 70 C then ran only at the picked code, which cut the bench from 5.5 min to
 44 s at tt on the extracted core, with the same tc_box of 19.9 ppm/C.
+
+Bypass left closed at fs and at ss, 2.0 V
+-----------------------------------------
+
+``make crossings`` (core extracted) found the bypass still closed at the
+end of several benches. At fs, 1.8 V, 0 C the timer passed 1 V only after
+8 ms and the bypass gate was still at 0.64 V at 12 ms (probed rerun of the
+startup deck of that run): the timer's mirror and its hvt trip device are
+slow PMOS there, and the limiter's gates sit on a vcore of only 0.61 V. At
+fs and at ss, 2.0 V, 0 C, bench rearm also found the bypass closed 6 ms
+after the dip, and some DC benches stopped on their bypass check. These
+cases are not mended in this circuit and are listed in signoff/pending with
+their figures. A trip level that follows neither vdd nor the PMOS threshold,
+and a limiter biased from a node that does not move with process skew, are
+the first things to try.

@@ -62,10 +62,16 @@ First review
      - Between sf and fs vcore moves by about +70 and -75 mV, beyond the
        trim range, and CI at tt, ss and ff shows none of it.
      - high
-     - Not run yet. The sf, fs and process-statistics runs of ``tc`` and
-       ``trim_dc`` are made once the corners close, and are listed in
-       signoff/pending until then.
-     - crossing runs, not made yet
+     - The crossings were run once outside CI (``make crossings``, core
+       extracted). The search saturates at sf (code 0, vref 0.735 to
+       0.747 V) and at fs (code 63, 0.649 and 0.656 V where it finished),
+       and tc_box is 230 and 224 ppm/C there. With the kit's process
+       statistics and mismatch, 100 samples at 27 C, all trim into the window
+       (0.6966 to 0.7010 V, sigma 0.80 mV) and none saturates, so the
+       process draw is far narrower than sf and fs. A coarse trim is the
+       first mode beyond the specification.
+     - ``make crossings`` (doc/crossings.rst); listed in signoff/pending as
+       ``crossings_trim_saturation``
    * - 6
      - Core DC rejection of 46 dB plus an OTA PSRR of 50 dB exceeds 1 %/V.
      - medium
@@ -84,9 +90,11 @@ First review
        at 0 C, and the buffer's crossover and slew with it.
      - medium
      - The buffer is sized at the slow corner and gets 0.5 ms of the
-       start-up budget. The crossing runs are made when the corners close.
-     - row ``startup_settle`` at the slow corner; crossing runs, not made
-       yet
+       start-up budget. At the slow corner vref settles in 0.99 ms; at ss,
+       2.0 V, 0 C in 0.90 ms and at ss with passives low in 0.90 ms
+       (``make crossings``). At ss, 2.0 V, 0 C the bypass reopens too late
+       after a dip, listed as ``crossings_bypass_ss_high``.
+     - row ``startup_settle`` at the slow corner; ``make crossings``
    * - 9
      - Trimming by dV also tilts the core by about 0.23 dV over 0 to 70 C,
        so the zero-TC point must land within about 10 mV of the target.
@@ -187,9 +195,11 @@ on the schematic (bench ``rearm`` and ``filter`` at tt, slow and fast).
    * - 12
      - sf and fs push vcore +84 and -90 mV, past the trim range.
      - high
-     - No coarse trim in this circuit. The crossings and the process
-       statistics with mismatch measure the trim yield.
-     - ``make crossings`` (doc/crossings.rst)
+     - No coarse trim in this circuit. The trim saturates at sf and fs as
+       in finding 5. The process statistics with mismatch give a trim yield
+       of 100 of 100 samples (doc/crossings.rst).
+     - ``make crossings`` (doc/crossings.rst); signoff/pending
+       ``crossings_trim_saturation``
    * - 13
      - The class-A buffer sourced only 21 nA with vref within 1% at slow,
        and its pull-up took 172 of 229 nA at tt.

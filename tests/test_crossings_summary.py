@@ -187,3 +187,15 @@ def test_unfinished_mismatch_is_said(tmp_path):
     text = summary.write(runs, samples, str(mismatch), summary.run_notes([("Mismatch, 300 samples", str(mismatch))]))
     assert "- Mismatch, 300 samples: started, did not finish." in text
     assert "did not finish, so no figure of it is" in text
+
+
+def test_failed_run_with_its_own_line(tmp_path):
+    runs = str(tmp_path / "runs")
+    make_runs(runs)
+    stem = os.path.join(runs, "line.fs_cold")
+    with open(stem + ".log", "w") as handle:
+        handle.write("line fs_cold: ngspice: exit code 1; see run.log\n")
+    with open(stem + ".status", "w") as handle:
+        handle.write("1 9\n")
+    run = summary.read_run(runs, "line", "fs_cold")
+    assert run["error"].startswith("exit 1: line fs_cold: ngspice: exit code 1")
