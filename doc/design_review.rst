@@ -159,7 +159,7 @@ Review of the first circuit
 The first circuit was rerun with decks kept out of the project. The
 figures in the failing cases are that review's. Where the covering bench
 is named, its figures come from ``signoff run signoff/wander_volt.toml``
-on the schematic (bench ``rearm`` and ``filter`` at tt, slow and fast).
+with the core extracted and the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -177,8 +177,8 @@ on the schematic (bench ``rearm`` and ``filter`` at tt, slow and fast).
      - high
      - Two sections of pfet_01v8_hvt, W 0.6 um, L 8 um, gate at vss and
        well on the source side, with 1 pF of cap_mim_m3_1 at each node. The
-       vcore MIM is gone. The filter's own share at 100 kHz is 28.6 to
-       36.5 dB and the rejection at vfilt 54.3 to 59.6 dB.
+       vcore MIM is gone. The filter's own share at 100 kHz is 33.2 to
+       38.1 dB and the rejection at vfilt 52.4 to 57.7 dB, core extracted.
      - rows ``filter_atten_100k`` and ``psr_100k`` at every corner; the
        planted fault that returns the output MIM to vdd
    * - 11
@@ -186,10 +186,12 @@ on the schematic (bench ``rearm`` and ``filter`` at tt, slow and fast).
        settled, re-arms on a supply dip, and leaves no injection or leakage
        offset.
      - high
-     - A timer in the core, a native unit charging 0.5 pF, holds the NMOS
+     - A timer in the core, a native unit charging 0.5 pF (with a mirror and a
+       keeper that take it to vdd), holds the NMOS
        bypass switches on until it trips; the bypass gate falls slowly
        through a current-limited pull-down. Leakage offset at 70 C is at
-       most 0.13 mV, the step when the bypass opens 0.06 mV at most.
+       most 0.17 mV, the step when the bypass opens 0.39 mV at most (slow),
+       core extracted.
      - rows ``startup_settle``, ``dip_settle``, ``filter_offset`` and
        ``test_en_step``
    * - 12
@@ -206,14 +208,14 @@ on the schematic (bench ``rearm`` and ``filter`` at tt, slow and fast).
      - high
      - Class-AB output: the NMOS common-source output stays, and the
        pull-up is driven by the loop through a floating pair. It sources
-       20 uA at slow; the supply current at tt is 0.167 uA.
+       20 uA at slow; the supply current at tt is 0.166 uA.
      - rows ``buffer_source`` and ``buffer_pm`` (also with 200 nA of load)
        at every corner; row ``idd_off_stretch``
    * - 14
      - The buffer's NMOS mirror made 88 to 98% of vref's noise.
      - medium
      - The mirror is 8 um by 20 um per device. The 0.1 to 10 Hz noise fell
-       to 12 to 19 uV rms; the 10 Hz to 100 kHz noise is 100 to 196 uV rms,
+       to 12 to 19 uV rms; the 10 Hz to 100 kHz noise is 99 to 195 uV rms,
        above the first circuit's 146 uV at tt, because the class-AB control
        adds noise near the loop's crossover.
      - bench ``noise`` (estimate from .noise) at every corner; stretch rows
@@ -223,7 +225,7 @@ on the schematic (bench ``rearm`` and ``filter`` at tt, slow and fast).
        since every bias follows the native.
      - medium
      - None in the specification, which holds typical only. The supply
-       current is printed at every corner: 0.018, 0.167 and 2.0 uA.
+       current is printed at every corner: 0.018, 0.166 and 1.99 uA.
      - stretch row ``idd_corners`` (aim 1 uA at fast, missed and listed)
    * - 16
      - The schematics were typed out by a shared writer and joined by
@@ -246,7 +248,7 @@ on the schematic (bench ``rearm`` and ``filter`` at tt, slow and fast).
        millivolts on a gigaohm ladder.
      - high
      - Every deck runs with gmin of 1e-15 S (the configuration's spice
-       options). The offset moves at most 36 uV between 1e-15 and 1e-16 S.
+       options). The offset moves at most 38 uV between 1e-15 and 1e-16 S.
      - row ``filter_gmin`` at every corner
    * - 19
      - A code written after start-up would reach vfilt only through the
@@ -262,8 +264,8 @@ on the schematic (bench ``rearm`` and ``filter`` at tt, slow and fast).
        off injects charge onto vfilt.
      - high
      - The vcore MIM is gone and the ladder holds 2 pF. The bypass gate
-       falls through a pull-down of eight long nfet_01v8 with their gates
-       on vcore, which takes 0.1 to 0.3 ms.
+       falls through a pull-down of twelve long nfet_01v8 with their gates
+       on vcore, and its 2 pF to vdd holds it up through the supply ramp.
      - rows ``startup_settle`` and ``test_en_step``
    * - 21
      - A latch in the timer can keep its state through a dip, settle closed
