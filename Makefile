@@ -67,10 +67,11 @@ CROSSINGS := build/crossings
 JOBS ?= 2                # signoff runs at once for make mismatch
 BENCH_INPUTS := $(NETLISTS) build/layout/core.gds build/rtl/search_top.vvp spice/wander_volt.spice $(wildcard bench/*.sp) \
 	bench/fixtures.spice bench/measure.py bench/crossings.toml
+SUMMARY = $(PYTHON) bench/crossings_summary.py --runs $(CROSSINGS)/runs --mc $(CROSSINGS)/mc --mismatch build/mismatch \
+	--output doc/crossings.rst
 
 crossings: $(CROSSINGS)/runs/seconds $(CROSSINGS)/mc/seconds
-	$(PYTHON) bench/crossings_summary.py --runs $(CROSSINGS)/runs --mc $(CROSSINGS)/mc --mismatch build/mismatch \
-		--output doc/crossings.rst
+	$(SUMMARY)
 
 $(CROSSINGS)/runs/seconds: $(BENCH_INPUTS) bench/run_crossings.sh
 	sh bench/run_crossings.sh $(CROSSINGS)/runs
@@ -80,8 +81,7 @@ $(CROSSINGS)/mc/seconds: $(CROSSINGS)/runs/seconds bench/process_mc.sh
 
 # signoff empties its --out folder, so the log and the run time sit beside it
 mismatch: build/mismatch/seconds $(CROSSINGS)/mc/seconds
-	$(PYTHON) bench/crossings_summary.py --runs $(CROSSINGS)/runs --mc $(CROSSINGS)/mc --mismatch build/mismatch \
-		--output doc/crossings.rst
+	$(SUMMARY)
 
 build/mismatch/seconds: $(BENCH_INPUTS) signoff/wander_volt.toml signoff/wander_volt.limits.toml
 	rm -rf build/mismatch

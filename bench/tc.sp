@@ -21,6 +21,11 @@ option numdgt=7
 dc temp 27 27 1 vsel 0 63 1
 wrdata vref_27c.txt v(vref) v(sel)
 let vref_27c = v(vref)
+let gate_27c = vecmax(v(xfix.xtop.xcore.bypass))
+if gate_27c gt 0.35
+  echo "tc: the filter bypass conducts in normal mode"
+  quit 1
+end
 let code = 0
 foreach bit 5 4 3 2 1 0
   let trial = code + 2^$bit
