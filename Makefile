@@ -64,7 +64,7 @@ test: pytest all
 # from every part, so make mismatch runs the crossings first if they are missing. The process statistics
 # take the trim_dc deck that signoff wrote at sf_room.
 CROSSINGS := build/crossings
-JOBS ?= 2                # signoff runs at once for make mismatch
+JOBS ?= 2                # simulator runs at once for make crossings and make mismatch
 BENCH_INPUTS := $(NETLISTS) build/layout/core.gds build/rtl/search_top.vvp spice/wander_volt.spice $(wildcard bench/*.sp) \
 	bench/fixtures.spice bench/measure.py bench/crossings.toml
 SUMMARY = $(PYTHON) bench/crossings_summary.py --runs $(CROSSINGS)/runs --mc $(CROSSINGS)/mc --mismatch build/mismatch \
@@ -74,10 +74,10 @@ crossings: $(CROSSINGS)/runs/seconds $(CROSSINGS)/mc/seconds
 	$(SUMMARY)
 
 $(CROSSINGS)/runs/seconds: $(BENCH_INPUTS) bench/run_crossings.sh
-	sh bench/run_crossings.sh $(CROSSINGS)/runs
+	sh bench/run_crossings.sh $(CROSSINGS)/runs $(JOBS)
 
 $(CROSSINGS)/mc/seconds: $(CROSSINGS)/runs/seconds bench/process_mc.sh
-	sh bench/process_mc.sh $(CROSSINGS)/runs/trim_dc.sf_room/spec/trim_dc/sf_room/run.sp $(CROSSINGS)/mc 100
+	sh bench/process_mc.sh $(CROSSINGS)/runs/trim_dc.sf_room/spec/trim_dc/sf_room/run.sp $(CROSSINGS)/mc 100 $(JOBS)
 
 # signoff empties its --out folder, so the log and the run time sit beside it
 mismatch: build/mismatch/seconds $(CROSSINGS)/mc/seconds

@@ -14,12 +14,13 @@ xfix vdd sel test_en_level test_sel_level force vref cmp reference_fixture
 .control
 set num_threads=1
 
-* The start-up kick and the core's start have died away by 4 ms.
-tran 2u 5m 0 5u uic
-meas tran idd_a avg i(vdd) from=4m to=5m
-meas tran idd_early avg i(vdd) from=3m to=4m
+* The start-up kick, the core's start and the bypass timer's fall are over by 6 ms at every corner
+* and crossing (the timer trips last at fs, 0 C).
+tran 2u 10m 0 5u uic
+meas tran idd_a avg i(vdd) from=8m to=10m
+meas tran idd_early avg i(vdd) from=6m to=8m
 let idd_off_ua = -idd_a * 1e6
-meas tran bypass_gate_v find v(xfix.xtop.xcore.bypass) at=5m
+meas tran bypass_gate_v find v(xfix.xtop.xcore.bypass) at=10m
 if bypass_gate_v gt 0.35
   echo "idd: the filter bypass conducts in normal mode"
   quit 1
@@ -27,7 +28,7 @@ end
 echo "bypass_gate_v = $&bypass_gate_v"
 let drift = abs(idd_a - idd_early) / abs(idd_a)
 if drift gt 0.02
-  echo "idd: supply current still moving at 4 ms"
+  echo "idd: supply current still moving at 6 ms"
   quit 1
 end
 echo "idd_off_ua = $&idd_off_ua"

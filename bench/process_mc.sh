@@ -1,10 +1,11 @@
 #!/bin/sh
-# trim_dc with the kit's process statistics and mismatch together, one fixed seed a sample, two at a time.
+# trim_dc with the kit's process statistics and mismatch together, one fixed seed a sample, JOBS at a time (two unless given).
 # signoff's --samples draws mismatch alone, so this deck loads the kit's mc section itself.
 set -eu
 deck=$1         # a trim_dc run.sp written by signoff, with its cells.spice beside it
 out=$2
 samples=${3:-100}
+jobs=${4:-2}
 
 rm -rf "$out"
 mkdir -p "$out"
@@ -49,7 +50,7 @@ echo "probe_c_ua = $&probe_c_ua"' > "$out/body.sp"
 grep -q probe_a_ua "$out/body.sp"
 
 # SAMPLES
-{ seq 1 "$samples"; echo process_only_1; echo process_only_2; } | xargs -P 2 -I {} sh -c '
+{ seq 1 "$samples"; echo process_only_1; echo process_only_2; } | xargs -P "$jobs" -I {} sh -c '
     name={}
     case $name in
         process_only_*) folder="'"$out"'/$name" seed=${name#process_only_} switch=0 ;;

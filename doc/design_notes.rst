@@ -205,12 +205,54 @@ Bypass left closed at fs and at ss, 2.0 V
 
 ``make crossings`` (core extracted) found the bypass still closed at the
 end of several benches. At fs, 1.8 V, 0 C the timer passed 1 V only after
-8 ms and the bypass gate was still at 0.64 V at 12 ms (probed rerun of the
-startup deck of that run): the timer's mirror and its hvt trip device are
-slow PMOS there, and the limiter's gates sit on a vcore of only 0.61 V. At
-fs and at ss, 2.0 V, 0 C, bench rearm also found the bypass closed 6 ms
-after the dip, and some DC benches stopped on their bypass check. These
-cases are not mended in this circuit and are listed in signoff/pending with
-their figures. A trip level that follows neither vdd nor the PMOS threshold,
-and a limiter biased from a node that does not move with process skew, are
-the first things to try.
+8 ms and the bypass gate was still at 0.64 V at 12 ms; at fs and at ss,
+2.0 V, 0 C, bench rearm found the bypass closed 6 ms after the dip, and
+some DC benches stopped on their bypass check.
+
+Cause, from probed reruns of the crossing decks: the timer's current did
+not follow the core's. Its mirror was fed by a small native with its source
+at vss, while the core's natives sit with their sources on vcore, and the
+body effect of the native differs between the kit's corners. At fs, 0 C
+that reference gave 41 pA where one core unit carried 25 pA; at sf, 0 C it
+gave 651 pA against 191 pA. The native unit that charged the timer from
+0 V was worse: 1.3 nA at 0.5 V at sf, 0 C and 55 pA at fs, 0 C. So the
+timer took 11 ms at fs, 0 C, while at sf, 0 C it tripped during the supply
+ramp. The core's own settling (vcore within 0.2 %, bypass held closed),
+times its unit current, came out near 33 pA ms at fs, ss, tt and slow, so a
+copy of the core's current is the right clock. A probe at code 0 then
+showed that a copy of one native unit is not enough either: at code 0 the
+core carries about a third of its code-13 current and settles three times
+slower (3.1 ms at slow), and the bypass opened with vfilt 13 mV below vcore
+at slow (the circuit as it was, startup deck at code 0).
+
+Fix: the timer's current is now a copy of the load's. A 4.1 um slice of the
+load (MP1, one sixteenth, in the same well) has its drain on a diode (MT7),
+mirrored 1:1 (MT2) and then 1:6 (MT4, six fingers MT5a to MT5f, as narrow
+as MT4: a 2.52 um pfet passed 6 pA where six 0.42 um fingers passed
+210 pA). This current is the core's own at every code and corner. MT1 is
+now a 1 by 8 um native that only empties the timer into a dip. Two more
+faults came out of the same runs and were mended with it:
+
+- A code step at ss, 1.6 V, 0 C with passives low did not close the
+  bypass. The extracted kick nodes carry about 95 fF of wiring against a
+  50 fF kick capacitor, so a kick was 0.6 V at 1.6 V, below the threshold
+  of its nfet at ss, 0 C. The kick capacitors are now 8 by 8 um and the
+  kick devices nfet_01v8_lvt.
+- The limiter, twelve 15 um nfets with their gates on vcore (0.58 V at fs,
+  code 0), took up to 4 ms to pull the gate down. The devices are now 5 um
+  long, and once the bypass is off an inverter (MG3P, MG3N) turns on MG4N,
+  which ends the fall at full speed.
+
+The faster fall left more charge on the ladder: 0.7 to 0.9 mV at ss,
+2.0 V, 0 C. The inverter's output now also drives a gate capacitor on vmid
+(MC1, its gate on the ladder node, so no junction is added there), which
+puts the charge back once the bypass is off. The circuit was first tried
+with a second such gate on vfilt: in probed startup runs of that circuit,
+before the layout was drawn, the bypass opened after vcore was within
+0.2 % at codes 0 and 13 at every corner tried (tt, slow, fast, fs and ss at
+0 C, ss at 2.0 V, sf), and vfilt was within 0.75 mV of vcore at 14 ms. On
+the drawn core, whose bypass_n wiring runs beside the ladder, the two gates
+over-corrected: the step when test_en fell was +0.52 mV at slow (``signoff
+run``). Without the gate on vfilt it is 0.12 mV at slow, 0.01 mV at tt and
+0.06 mV at fast (``signoff sim`` of bench ``rearm``, core extracted). The
+drawn core's crossing figures are in doc/crossings.rst.

@@ -7,12 +7,15 @@ The native units sit in four rows between dummy columns, with the metal3
 tracks of vss, vcore, vdd and the six trim drain buses running over each
 row. Each bit's units are placed in pairs mirrored about the array centre,
 and bit 0 shares the centre with one base unit. The load stands beside the
-array in its own n-well. The two pseudo-resistor sections and the bypass
-switches sit in a row above the array, each section in its own n-well tied
-to its source. The trim switches, their inverters, the bypass gate, the
-re-arm transistors, the limiter, the timer's native unit, its mirror and its
-keeper sit in rows below the array, with a gate channel above each row and a
-source and drain channel below it. The capacitors are stacked in one column.
+array in its own n-well, with a 4.1 um copy of it above in the same well
+that passes a sixteenth of the core current to the timer. The two
+pseudo-resistor sections, the bypass switches and the gate on vmid that
+returns their charge sit in a row above the array, each section in its own n-well
+tied to its source. The trim switches, their inverters, the bypass gate and
+its inverter, the re-arm transistors, the limiter, the timer's mirror, its
+keeper and the native that empties it into a dip sit in rows below the
+array, with a gate channel above each row and a source and drain channel
+below it. The capacitors are stacked in one column.
 The bypass gate's capacitor of 32 by 32 um is drawn as two plates of 25.6 by
 20 um with the same area, since the kit's generator stops at 30 um, and LVS
 merges them. Every track ends on a metal2 spine in the bus on the right,
@@ -116,3 +119,28 @@ alone. LVS then failed, and the benches' probe of the bypass node found no
 such net. Every spine now carries its net's label, and the fault's patch
 moves the capacitor in the layout as well, so that the extracted core
 carries it.
+
+Supply coupling through the ladder nodes' spines, again
+-------------------------------------------------------
+
+The gates that first returned the bypass switches' charge to vmid and vfilt
+(MC1, MC2) were placed in the NMOS row below the array. Their gate tracks
+took the vmid and vfilt spines down past the array's tracks, and the
+extraction gave vfilt about 5 fF from nets that follow the supply (dtrim5
+1.6 fF, the other trim buses 0.44 fF each, bypass_n 1.1 fF on vmid). Bench
+``psr`` of signoff/wander_volt.toml fell to 44.2 dB at tt, the filter's own
+attenuation to 18.9 dB at fast, under its 20 dB, and the step when test_en
+fell rose to 0.71 mV at slow (``signoff run`` of that layout). The gates
+then moved to the filter row beside the switches, with vss between their
+gate tracks and the bypass gate's, and bypass_n in a channel of its own
+1.2 um above vcore's track; the ladder nodes' spines end at the filter row
+as before. The rejection came back to 52.0 dB at tt (``signoff run``), and
+the gate on vfilt went (see the design notes).
+
+MIM bottom plate next to the new gate tracks
+--------------------------------------------
+
+With four tracks above the filter row, the top one came within 1 um of the
+first capacitor's bottom plate (capm.2b_a, capm.11). The capacitor column
+now starts 1 um higher.
+

@@ -57,7 +57,7 @@ set spine_pitch 1.2
 set spine_order {vfilt vmid vss vcore vdd}
 foreach stem {dtrim code} { for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order $stem$bit } }
 for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order code${bit}_n }
-lappend spine_order test_en test_en_n timer bypass mirror mirror_low gate_mid gate_low
+lappend spine_order test_en test_en_n timer bypass mirror mirror_low gate_mid gate_low sense bypass_n
 for {set step 1} {$step < 12} {incr step} { lappend spine_order limit$step }
 for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order kick${bit}r kick${bit}f }
 lappend spine_order kick_test
@@ -167,9 +167,11 @@ for {set row 0} {$row < 4} {incr row} { drop [expr {$tap_left + 0.4}] [expr {$ro
 
 # LOAD
 # Diode-connected pfet_01v8_hvt beside the array, two fingers with the
-# source in the middle, in its own n-well tied to vcore.
+# source in the middle, in its own n-well tied to vcore. Above it in the same
+# well, a 4.1 um copy with its gate at vss passes 1/16 of the core current to
+# the timer's mirror on net sense.
 set load_y $tap_offset
-set load_w 65.5
+set load_w 61.4
 set finger [expr {$load_w / 2.0}]
 device load sky130_fd_pr__pfet_01v8_hvt $load_x $load_y w $finger l 0.4 nf 2 guard 0
 set top [expr {$load_y + $finger / 2.0}]
@@ -178,7 +180,20 @@ rect metal1 [expr {$load_x - 0.805}] [expr {$top - 0.2}] [expr {$load_x - 0.4}] 
 rect metal1 [expr {$load_x + 0.4}] [expr {$top - 0.2}] [expr {$load_x + 0.805}] [expr {$top + 0.435}]
 rect metal1 [expr {$load_x - 0.805}] [expr {$bottom + 0.2}] [expr {$load_x - 0.4}] [expr {$bottom - 0.435}]
 rect metal1 [expr {$load_x + 0.4}] [expr {$bottom + 0.2}] [expr {$load_x + 0.805}] [expr {$bottom - 0.435}]
-rect nwell [expr {$load_x - 2.0}] [expr {$bottom - 1.2}] [expr {$load_x + 3.0}] [expr {$top + 1.2}]
+set copy_y 28.2
+device load_copy sky130_fd_pr__pfet_01v8_hvt $load_x $copy_y w 4.1 l 0.4 nf 1 guard 0
+set copy_top [expr {$copy_y + 2.05}]
+rect metal1 [expr {$load_x - 0.2}] [expr {$copy_top + 0.2}] [expr {$load_x + 0.2}] [expr {2 * $row_pitch - 5.8}]
+rect metal1 [expr {$load_x - 0.16}] [expr {$copy_y - 2.25}] [expr {$load_x + 0.16}] [expr {$copy_y - 2.65}]
+drop $load_x [expr {2 * $row_pitch - 6}]
+foreach {net dx dy} {vcore -0.345 -1.3 sense 0.345 1.0} {
+    set x [expr {$load_x + $dx}]
+    set y [expr {$copy_y + $dy}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    drop $x $y
+    track $net $y [expr {$x - 0.2}]
+}
+rect nwell [expr {$load_x - 2.0}] [expr {$bottom - 1.2}] [expr {$load_x + 3.0}] [expr {$copy_top + 1.2}]
 rect nsubdiff [expr {$load_x + 1.7}] $bottom [expr {$load_x + 2.3}] $top
 rect nsubdiffcont [expr {$load_x + 1.9}] [expr {$bottom + 0.2}] [expr {$load_x + 2.1}] [expr {$top - 0.2}]
 rect locali [expr {$load_x + 1.8}] $bottom [expr {$load_x + 2.2}] $top
@@ -253,7 +268,7 @@ lappend kicks kick_test
 # bypass gate, the timer's mirror and its keeper.
 set bottom [channel ptop -12 [concat $codes $inverted test_en test_en_n timer mirror bypass]]
 set prow [expr {$bottom - 2.0}]
-set bottom [channel pbot [expr {$prow - 2.8}] [concat vdd $inverted test_en_n $dtrims bypass mirror timer]]
+set bottom [channel pbot [expr {$prow - 2.8}] [concat vdd $inverted test_en_n $dtrims bypass mirror timer bypass_n]]
 for {set bit 0} {$bit <= 6} {incr bit} {
     set x [expr {$bit * 5.0}]
     if {$bit < 6} {
@@ -271,13 +286,16 @@ mos gate_p2 sky130_fd_pr__pfet_01v8 39.0 $prow 0.42 0.5 ptop test_en_n vdd bypas
 mos mirror_p sky130_fd_pr__pfet_01v8 43.0 $prow 0.42 1 ptop mirror vdd mirror pbot
 mos timer_p sky130_fd_pr__pfet_01v8 47.0 $prow 0.42 1 ptop mirror vdd timer pbot
 mos keeper sky130_fd_pr__pfet_01v8_hvt 56.0 $prow 0.55 8 ptop bypass vdd timer pbot
-rect nwell -3.0 [expr {$prow - 2.6}] 62.0 [expr {$prow + 1.6}]
-tap nsubdiff nsubdiffcont -2.5 61.5 [expr {$prow - 1.9}] pbot vdd
+# five more fingers of the timer's mirror output, as narrow as the diode
+foreach {finger x} {2 63.0 3 66.0 4 69.0 5 72.0 6 75.0} { mos timer_p$finger sky130_fd_pr__pfet_01v8 $x $prow 0.42 1 ptop mirror vdd timer pbot }
+mos bypass_inv_p sky130_fd_pr__pfet_01v8 78.0 $prow 0.42 1 ptop bypass vdd bypass_n pbot
+rect nwell -3.0 [expr {$prow - 2.6}] 80.0 [expr {$prow + 1.6}]
+tap nsubdiff nsubdiffcont -2.5 79.5 [expr {$prow - 1.9}] pbot vdd
 
 # TRIM INVERTERS, BYPASS GATE, RE-ARM AND MIRROR, NMOS
-set bottom [channel ntop [expr {$bottom - 1.0}] [concat $codes test_en test_en_n timer bypass $kicks]]
+set bottom [channel ntop [expr {$bottom - 1.0}] [concat $codes test_en test_en_n timer bypass $kicks sense bypass_n]]
 set nrow [expr {$bottom - 2.0}]
-set bottom [channel nbot [expr {$nrow - 2.8}] [concat vss $inverted test_en_n timer bypass gate_mid gate_low mirror mirror_low]]
+set bottom [channel nbot [expr {$nrow - 2.8}] [concat vss $inverted test_en_n timer bypass gate_mid gate_low mirror mirror_low sense bypass_n]]
 for {set bit 0} {$bit <= 6} {incr bit} {
     set x [expr {$bit * 5.0}]
     set in [expr {$bit < 6 ? "code$bit" : "test_en"}]
@@ -287,14 +305,25 @@ mos gate_n1 sky130_fd_pr__nfet_01v8 35.0 $nrow 0.42 1 ntop timer gate_mid bypass
 mos gate_n2 sky130_fd_pr__nfet_01v8 39.0 $nrow 0.42 1 ntop test_en_n gate_low gate_mid nbot
 set x 43.0
 foreach kick $kicks {
-    mos rearm_$kick sky130_fd_pr__nfet_01v8 $x $nrow 0.42 1 ntop $kick vss timer nbot
+    mos rearm_$kick sky130_fd_pr__nfet_01v8_lvt $x $nrow 0.42 1 ntop $kick vss timer nbot
     set x [expr {$x + 3.0}]
 }
 mos mirror_n sky130_fd_pr__nfet_01v8 $x $nrow 0.42 0.5 ntop bypass mirror_low mirror nbot
+# the load copy's diode and its 1:1 output, the inverter and the end of the
+# bypass fall
+foreach {name l gate source drain} {
+    mirror_out 1 sense vss mirror_low
+    sense_diode 1 sense vss sense
+    fall_end 0.5 bypass_n vss gate_low
+    bypass_inv_n 1 bypass vss bypass_n
+} {
+    set x [expr {$x + 3.0}]
+    mos $name sky130_fd_pr__nfet_01v8 $x $nrow 0.42 $l ntop $gate $source $drain nbot
+}
 tap psubdiff psubdiffcont -2.5 [expr {$x + 1.5}] [expr {$nrow - 1.9}] nbot vss
 
 # LIMITER
-# Twelve long nfets in series from gate_low to vss, gates on vcore, in three rows.
+# Twelve 5 um nfets in series from gate_low to vss, gates on vcore, in three rows.
 set chain gate_low
 for {set step 1} {$step < 12} {incr step} { lappend chain limit$step }
 lappend chain vss
@@ -304,32 +333,25 @@ for {set half 0} {$half < 3} {incr half} {
     set bottom [channel lbot$half [expr {$lrow - 2.8}] [lsort -unique [concat [lrange $chain [expr {4 * $half}] [expr {4 * $half + 4}]] vss]]]
     for {set step 0} {$step < 4} {incr step} {
         set index [expr {4 * $half + $step}]
-        mos limit_$index sky130_fd_pr__nfet_01v8 [expr {8.0 + 18.0 * $step}] $lrow 0.42 15 ltop$half vcore \
+        mos limit_$index sky130_fd_pr__nfet_01v8 [expr {8.0 + 18.0 * $step}] $lrow 0.42 5 ltop$half vcore \
             [lindex $chain [expr {$index + 1}]] [lindex $chain $index] lbot$half
     }
     tap psubdiff psubdiffcont -2.5 [expr {8.0 + 18.0 * 3 + 8.5}] [expr {$lrow - 1.9}] lbot$half vss
 }
 
-# TIMER CURRENT AND KICK PULL-DOWNS
-# A native unit as in the array charges the timer; native pull-downs clear
-# the kick nodes, and a long native sets the mirror's current.
-set bottom [channel htop [expr {$bottom - 1.0}] {vss}]
+# KICK PULL-DOWNS AND DIP DISCHARGE
+# Native pull-downs clear the kick nodes; a long native from the timer to vdd
+# empties the timer into a supply dip.
+set bottom [channel htop [expr {$bottom - 1.0}] {vss timer}]
 set hrow [expr {$bottom - 9.5}]
-set bottom [channel hbot [expr {$hrow - 10.5}] [concat vdd timer $kicks mirror_low vss]]
-set x 3.0
-device timer_unit sky130_fd_pr__nfet_05v0_nvt $x $hrow {*}$native
-rect metal1 [expr {$x - 2.205}] [expr {$hrow + 7.3}] [expr {$x - 1.6}] [expr {$hrow + 7.89}]
-rect metal1 [expr {$x + 1.6}] [expr {$hrow + 7.3}] [expr {$x + 2.205}] [expr {$hrow + 7.89}]
-strip_down [expr {$x - 2.09}] $hrow hbot timer
-strip_down $x $hrow hbot vdd
-strip_down [expr {$x + 2.09}] $hrow hbot timer
+set bottom [channel hbot [expr {$hrow - 10.5}] [concat vdd timer $kicks vss]]
 set x 10.0
 foreach kick $kicks {
     mos pulldown_$kick sky130_fd_pr__nfet_05v0_nvt $x $hrow 1 4 htop vss vss $kick hbot
     set x [expr {$x + 6.0}]
 }
 set x [expr {$x + 2.0}]
-mos mirror_foot sky130_fd_pr__nfet_05v0_nvt $x $hrow 1 8 htop vss vss mirror_low hbot
+mos dip_native sky130_fd_pr__nfet_05v0_nvt $x $hrow 1 8 htop timer timer vdd hbot
 set x [expr {$x + 8.0}]
 foreach side {-9.0 9.0} {
     set y [expr {$hrow + $side}]
@@ -344,11 +366,14 @@ drop -2.2 $ytrack
 
 # FILTER
 # Two pseudo-resistor sections above the array, each in its own n-well tied
-# to its source, and the NMOS bypass switches. vfilt has the bottom track,
-# next to vss.
-set bottom [channel fbot 67.0 {vcore vmid vss vfilt}]
+# to its source, the NMOS bypass switches, and the gate on vmid that bypass_n
+# drives once the switches are off. vfilt has the bottom track, next to vss;
+# bypass_n has a channel of its own, 1.2 um above vcore, and vmid's gate track
+# has vss between it and the bypass gate's.
+set bottom [channel fbot 66.6 {vcore vmid vss vfilt}]
 set frow 69.8
-channel ftop [expr {$frow + 2.6}] {bypass vss}
+channel fret 67.8 {bypass_n}
+channel ftop [expr {$frow + 2.2}] {vmid vss bypass}
 foreach {name x source drain} {ladder1 40.0 vcore vmid ladder2 56.0 vmid vfilt} {
     mos $name sky130_fd_pr__pfet_01v8_hvt $x $frow 0.6 8 ftop vss $source $drain fbot
     rect nwell [expr {$x - 6.2}] [expr {$frow - 1.5}] [expr {$x + 4.8}] [expr {$frow + 1.5}]
@@ -360,7 +385,8 @@ foreach {name x source drain} {ladder1 40.0 vcore vmid ladder2 56.0 vmid vfilt} 
 }
 mos bypass1 sky130_fd_pr__nfet_01v8_lvt 66.0 $frow 0.42 0.15 ftop bypass vcore vmid fbot
 mos bypass2 sky130_fd_pr__nfet_01v8_lvt 68.5 $frow 0.42 0.15 ftop bypass vcore vfilt fbot
-tap psubdiff psubdiffcont 64.5 70.0 [expr {$frow - 1.6}] fbot vss
+mos return_vmid sky130_fd_pr__nfet_01v8 71.5 $frow 0.42 0.5 ftop vmid bypass_n bypass_n fret
+tap psubdiff psubdiffcont 64.5 76.0 [expr {$frow - 1.6}] fbot vss
 
 close_channels
 
@@ -380,7 +406,7 @@ proc mim {name x y w l top bottom} {
     track $bottom $y [expr {$x + $w / 2.0 + 0.5}]
 }
 
-set y 74.0
+set y 75.0
 foreach {name w top bottom} {
     filter2 22 vfilt vss
     filter1 22 vmid vss
@@ -400,9 +426,9 @@ foreach kick $kicks {
         set bit [string index $kick 4]
         set source [expr {[string index $kick 5] eq "r" ? "code$bit" : "code${bit}_n"}]
     }
-    set y [expr {$y + 2.7}]
-    mim cap_$kick [expr {$spine_x0 - 5.5}] $y 5 5 $source $kick
-    set y [expr {$y + 6.1}]
+    set y [expr {$y + 4.2}]
+    mim cap_$kick [expr {$spine_x0 - 7.0}] $y 8 8 $source $kick
+    set y [expr {$y + 7.6}]
 }
 
 # SPINES

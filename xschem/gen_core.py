@@ -5,7 +5,8 @@ from pathlib import Path
 
 # SIZES
 NATIVE_W, NATIVE_L = 30, 1.8        # 1 nA at ss, 0 C for start-up; W clear of the 10 um bin edge
-LOAD_W, LOAD_L = 65.5, 0.4          # zero-TC point at 0.700 V for code 13 (bench core)
+LOAD_W, LOAD_L = 65.5, 0.4          # zero-TC point at 0.700 V for code 13 (bench core), copy included
+COPY_W = 4.1                        # 1/16 of the load: its current times the code's core current, for the timer
 BASE_UNITS = 5
 TRIM_BITS = 6
 SWITCH_W, SWITCH_L = 1.5, 0.6
@@ -13,10 +14,11 @@ LOGIC_W, LOGIC_L = 0.42, 0.5
 LADDER_W, LADDER_L = 0.6, 8         # 1.3 GOhm at tt, 0.12 at ff and 70 C, 12 at ss and 0 C (gate at vss)
 LADDER_CAP = (22, 22)               # about 1 pF a node
 BYPASS_W, BYPASS_L = 0.42, 0.15
-TIMER_CAP = (16, 16)               # about 0.5 pF: trips at 2 to 3 times the core settling
-KICK_CAP = (5, 5)                   # about 50 fF against 10 fF on the kick node
+TIMER_CAP = (16, 16)               # about 0.5 pF: trips at 1.4 to 3 times the core settling; wiring kicks stay small
+TIMER_FINGERS = 6                  # timer current 6/16 of the core current
+KICK_CAP = (8, 8)                   # about 130 fF against 100 fF of kick wiring: 0.9 V kick at 1.6 V
 GATE_CAP = (32, 32)                # about 2 pF: its ramp current is 3 times the limiter at ff, 1.6 V
-LIMITER_STACK, LIMITER_W, LIMITER_L = 12, 0.42, 15  # 4 to 10 nA in all
+LIMITER_STACK, LIMITER_W, LIMITER_L = 12, 0.42, 5   # turns the bypass off over 0.1 to 3 ms
 
 JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
              'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
@@ -87,7 +89,9 @@ for bit in range(TRIM_BITS):
 
 # LOAD
 text("LOAD", 1400, 850, 0.3)
-mos("MP0", "pfet_01v8_hvt", 1400, 1000, "vss", "vss", "vcore", "vcore", LOAD_W, LOAD_L, "own well, body at vcore")
+mos("MP0", "pfet_01v8_hvt", 1400, 1000, "vss", "vss", "vcore", "vcore", LOAD_W - COPY_W, LOAD_L, "own well, body at vcore")
+mos("MP1", "pfet_01v8_hvt", 1600, 1000, "sense", "vss", "vcore", "vcore", COPY_W, LOAD_L,
+    "copy of the load, same well: the core current / 16 to the timer")
 
 # FILTER
 # Gate at vss like the load, so each section's resistance follows the core current.
@@ -106,31 +110,41 @@ mos("MB2", "nfet_01v8_lvt", 2000, 1300, "vfilt", "bypass", "vcore", "vss", BYPAS
 
 # TIMER
 # The timer's charge sits on CT. The keeper and the mirror act only through the bypass gate, so the operating
-# point has one solution: with the bypass closed the mirror charges the timer until it trips.
+# point has one solution: with the bypass closed the mirror charges the timer until it trips. The current is a
+# copy of the load's, so the time follows the core's own settling at every code and corner.
 text("START-UP TIMER", 1400, 1500, 0.3)
-mos("MT1", "nfet_05v0_nvt", 1400, 1600, "vdd", "timer", "timer", "vss", NATIVE_W, NATIVE_L,
-    "copy of a core unit; discharges into vdd in a dip")
+mos("MT1", "nfet_05v0_nvt", 1400, 1600, "vdd", "timer", "timer", "vss", 1, 8,
+    "discharges the timer into vdd in a dip; weak charger")
 mim("CT", 1600, 1600, "timer", "vss", TIMER_CAP)
-mos("MT2", "nfet_05v0_nvt", 1800, 1900, "mirror_low", "vss", "vss", "vss", 1, 8,
-    "takes the timer past the trip point where MT1's body effect stops it")
+mos("MT2", "nfet_01v8", 1800, 1900, "mirror_low", "sense", "vss", "vss", 0.42, 1, "the load copy's current, 1:1")
+mos("MT7", "nfet_01v8", 1600, 1900, "sense", "sense", "vss", "vss", 0.42, 1, "diode under the load copy")
 mos("MT3", "nfet_01v8", 1800, 1750, "mirror", "bypass", "mirror_low", "vss", 0.42, 0.5, "off once tripped")
 mos("MT4", "pfet_01v8", 1800, 1600, "mirror", "mirror", "vdd", "vdd", 0.42, 1)
-mos("MT5", "pfet_01v8", 2000, 1600, "timer", "mirror", "vdd", "vdd", 0.42, 1)
+for finger in range(TIMER_FINGERS):
+    mos(f"MT5{'abcdef'[finger]}", "pfet_01v8", 3200 + 200 * finger, 1600, "timer", "mirror", "vdd", "vdd",
+        0.42, 1, "six fingers as MT4: narrow pfets do not scale with W" if finger == 0 else None)
 mos("MT6", "pfet_01v8_hvt", 2000, 1450, "timer", "bypass", "vdd", "vdd", 0.55, 8, "keeper, on only once tripped")
 
 # BYPASS GATE
-# bypass = !(timer & !test_en), falling through a starved native so only overlap charge reaches vfilt.
+# bypass = !(timer & !test_en), falling through the limiter so that only overlap charge reaches vfilt.
 text("BYPASS GATE", 2200, 1500, 0.3)
 mos("MG1P", "pfet_01v8_hvt", 2200, 1600, "bypass", "timer", "vdd", "vdd", 0.42, 2, "hvt: trips with timer near 0.9 V")
 mos("MG2P", "pfet_01v8", 2400, 1600, "bypass", "test_en_n", "vdd", "vdd", 0.42, 0.5)
 mos("MG1N", "nfet_01v8", 2200, 1800, "bypass", "timer", "gate_mid", "vss", 0.42, 1)
 mos("MG2N", "nfet_01v8", 2200, 1950, "gate_mid", "test_en_n", "gate_low", "vss", 0.42, 1)
-# Gate at vcore: the limiter's current spreads 2.5 times over the corners where a native's spreads 50 times.
+# Gate at vcore: the limiter is off until the core is up.
 limiter = ["gate_low"] + [f"limit{step}" for step in range(1, LIMITER_STACK)] + ["vss"]
 for step in range(LIMITER_STACK):
     mos(f"ML{step}", "nfet_01v8", 2200 + 200 * step, 2100, limiter[step], "vcore", limiter[step + 1], "vss",
         LIMITER_W, LIMITER_L, "limiter: slow turn-off, off until vcore is up" if step == 0 else None)
 mim("CG", 2400, 1800, "vdd", "bypass", GATE_CAP, "rises with the supply ramp")
+# bypass_n rises once the bypass is off: it ends the fall at full speed, and its edge on a gate on vmid, with the
+# wiring of bypass_n beside the ladder, puts back the charge that the bypass switches took from vmid and vfilt.
+mos("MG3P", "pfet_01v8", 2600, 2500, "bypass_n", "bypass", "vdd", "vdd", 0.42, 1)
+mos("MG3N", "nfet_01v8", 2600, 2650, "bypass_n", "bypass", "vss", "vss", 0.42, 1)
+mos("MG4N", "nfet_01v8", 2800, 2650, "gate_low", "bypass_n", "vss", "vss", 0.42, 0.5, "ends the fall")
+mos("MC1", "nfet_01v8", 3000, 2650, "bypass_n", "vmid", "bypass_n", "vss", 0.42, 0.5,
+    "gate on vmid: no junction; with the wiring, the step at test_en's fall is 0.1 to 0.2 mV")
 mos("ME1P", "pfet_01v8", 2600, 1600, "test_en_n", "test_en", "vdd", "vdd", LOGIC_W, LOGIC_L)
 mos("ME1N", "nfet_01v8", 2600, 1800, "test_en_n", "test_en", "vss", "vss", LOGIC_W, LOGIC_L)
 
@@ -143,15 +157,15 @@ for bit in range(TRIM_BITS):
         y = 1600 + 350 * column
         first = bit == 0 and column == 0
         mim(f"CK{bit}{edge.upper()}", x, y, source, kick, KICK_CAP, "edge coupling" if first else None)
-        mos(f"MK{bit}{edge.upper()}", "nfet_01v8", x, y + 120, "timer", kick, "vss", "vss", 0.42, 1,
-            "discharges the timer" if first else None)
+        mos(f"MK{bit}{edge.upper()}", "nfet_01v8_lvt", x, y + 120, "timer", kick, "vss", "vss", 0.42, 1,
+            "lvt: on with 0.9 V of kick" if first else None)
         mos(f"MD{bit}{edge.upper()}", "nfet_05v0_nvt", x, y + 240, kick, "vss", "vss", "vss", 1, 4,
             "native pull-down: no static current" if first else None)
 
 # The end of test mode re-arms the timer too, so the limiter's first current kicks vcore while the bypass still
 # holds, and the bypass then opens only after vcore has recovered.
 mim("CKE", 1400, 2300, "test_en_n", "kick_test", KICK_CAP, "end of test mode")
-mos("MKE", "nfet_01v8", 1400, 2420, "timer", "kick_test", "vss", "vss", 0.42, 1)
+mos("MKE", "nfet_01v8_lvt", 1400, 2420, "timer", "kick_test", "vss", "vss", 0.42, 1)
 mos("MDE", "nfet_05v0_nvt", 1400, 2540, "kick_test", "vss", "vss", "vss", 1, 4)
 
 Path(__file__).with_name("core.sch").write_text("\n".join(lines) + "\n")
