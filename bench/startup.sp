@@ -31,7 +31,7 @@ foreach code 0 63
     quit 1
   end
   if abs(ladder_error_mv) gt 0.5
-    echo "startup: vfilt is off vcore by more than 0.5 mV at code $code: the bypass opened early"
+    echo "startup: vfilt ends more than 0.5 mV off vcore at code $code"
     quit 1
   end
 end

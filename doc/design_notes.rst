@@ -227,9 +227,9 @@ at slow (the circuit as it was, startup deck at code 0).
 
 Fix: the timer's current is now a copy of the load's. A 4.1 um slice of the
 load (MP1, one sixteenth, in the same well) has its drain on a diode (MT7),
-mirrored 1:1 (MT2) and then 1:6 (MT4, six fingers MT5a to MT5f, as narrow
+mirrored 1:1 (MT2) and then 1:8 (MT4, eight fingers MT5a to MT5h, as narrow
 as MT4: a 2.52 um pfet passed 6 pA where six 0.42 um fingers passed
-210 pA). This current is the core's own at every code and corner. MT1 is
+210 pA, in a probe at fs, 0 C). This current is the core's own at every code and corner. MT1 is
 now a 1 by 8 um native that only empties the timer into a dip. Two more
 faults came out of the same runs and were mended with it:
 
@@ -239,9 +239,10 @@ faults came out of the same runs and were mended with it:
   of its nfet at ss, 0 C. The kick capacitors are now 8 by 8 um and the
   kick devices nfet_01v8_lvt.
 - The limiter, twelve 15 um nfets with their gates on vcore (0.58 V at fs,
-  code 0), took up to 4 ms to pull the gate down. The devices are now 5 um
-  long, and once the bypass is off an inverter (MG3P, MG3N) turns on MG4N,
-  which ends the fall at full speed.
+  code 0), took up to 4 ms to pull the gate down. Once the bypass is off an
+  inverter (MG3P, MG3N) now turns on MG4N, which ends the fall at full
+  speed. The limiter's devices were first shortened to 5 um as well; see
+  the next note for why they are 10 um.
 
 The faster fall left more charge on the ladder: 0.7 to 0.9 mV at ss,
 2.0 V, 0 C. The inverter's output now also drives a gate capacitor on vmid
@@ -256,3 +257,23 @@ over-corrected: the step when test_en fell was +0.52 mV at slow (``signoff
 run``). Without the gate on vfilt it is 0.12 mV at slow, 0.01 mV at tt and
 0.06 mV at fast (``signoff sim`` of bench ``rearm``, core extracted). The
 drawn core's crossing figures are in doc/crossings.rst.
+
+Bypass opened during the ramp at sf and ff, 70 C
+------------------------------------------------
+
+With the limiter's devices at 5 um, ``make crossings`` (commit 1700743)
+found vref settling in 2.67 ms at sf, 1.8 V, 70 C and in 1.27 ms at ff,
+1.6 V, 70 C, where the earlier circuit took 0.09 and 0.10 ms. At 70 C the
+timer trips within the 100 us ramp, and the shorter limiter now outran the
+2 pF gate capacitor's ramp current, so the bypass opened with vfilt at
+0.55 V and vfilt then charged through the ladder. Removing MG4N changed
+nothing (2.70 ms), so the limiter alone was at fault. At 15 um the ramp was
+held again, but the slow corner's dip at code 0 then took 2.01 ms to settle,
+over its 2 ms, since the bypass had not opened before the dip. The limiter
+is now 10 um long and the timer's mirror has eight fingers instead of six.
+In probed reruns of the crossing and CI decks with the extracted netlist
+edited so, before it was drawn, vref settled in 0.32 ms at sf, 70 C and
+0.10 ms at ff, 1.6 V, 70 C, the dip at slow in 1.90 ms, and the step when
+test_en fell was 0.34 mV at slow. The drawn figures are in the README and
+doc/crossings.rst.
+

@@ -21,28 +21,26 @@ The bypass gate's capacitor of 32 by 32 um is drawn as two plates of 25.6 by
 merges them. Every track ends on a metal2 spine in the bus on the right,
 where every net is labelled.
 
-We ran ``signoff run signoff/wander_volt_core.toml`` on the drawn core,
-which judges the locked row psr_100k on the extracted netlist (bench
-``psr`` of that configuration, bench/psr_core.sp).
+We ran ``signoff run signoff/wander_volt_core.toml`` on the drawn core
+(commit 7389e6e), which judges the locked row psr_100k on the extracted
+netlist (bench ``psr`` of that configuration, bench/psr_core.sp).
 
 ========================================  ==================================
 Item                                      Result
 ========================================  ==================================
 DRC, KLayout deck and Magic               no violation
-LVS                                       158 devices and 11 ports match
-psr_100k at tt, slow, fast (extracted)    64.2, 65.4, 68.4 dB (at least 30)
-core.area_um2                             78101
-core.wiring_fF                            3461
+LVS                                       169 devices and 11 ports match
+psr_100k at tt, slow, fast (extracted)    66.8, 68.0, 72.1 dB (at least 30)
+core.area_um2                             86991
+core.wiring_fF                            3618
 ========================================  ==================================
 
-The same bench on the schematic of the core gives 81.4 dB at tt
-(``signoff sim signoff/wander_volt_core.toml psr --corner tt --schematic``).
-The whole circuit with the extracted core gives 52.4 dB at tt on bench
-``psr`` of signoff/wander_volt.toml. Bench ``tc`` of that configuration
-first gave no figure, with the extracted core and with its schematic alike;
-the cause lay in the DC sweeps of the circuit, not in the layout (see the
-design notes, "DC sweeps settled with the bypass closed"). It now gives
-19.9 ppm/C at tt on the extracted core. Magic extracts capacitance only.
+The figures of the whole circuit with the extracted core are in the README
+and come from ``signoff run signoff/wander_volt.toml``. Bench ``tc`` of that
+configuration first gave no figure, with the extracted core and with its
+schematic alike; the cause lay in the DC sweeps of the circuit, not in the
+layout (see the design notes, "DC sweeps settled with the bypass closed").
+Magic extracts capacitance only.
 
 Failures met while the layout was drawn follow, each with its cause and
 fix. Until the ladder filter reached the schematic, the DRC and LVS results

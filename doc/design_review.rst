@@ -186,12 +186,15 @@ with the core extracted and the other blocks on their schematics.
        settled, re-arms on a supply dip, and leaves no injection or leakage
        offset.
      - high
-     - A timer in the core, a native unit charging 0.5 pF (with a mirror and a
-       keeper that take it to vdd), holds the NMOS
-       bypass switches on until it trips; the bypass gate falls slowly
-       through a current-limited pull-down. Leakage offset at 70 C is at
-       most 0.17 mV, the step when the bypass opens 0.39 mV at most (slow),
-       core extracted.
+     - A timer in the core holds the NMOS bypass switches on until it
+       trips. It charges 0.5 pF with a copy of the core's own current (a
+       sixteenth of the load, mirrored eight times), so its time follows the
+       core's settling at every code and corner; a keeper holds it at vdd
+       once tripped. The bypass gate falls through a current-limited
+       pull-down, an inverter ends the fall, and a gate on vmid returns the
+       switches' charge. Core extracted: leakage offset at 70 C at most
+       SEE_OFFSET mV, the step when the bypass opens at most SEE_STEP mV (slow),
+       and vfilt within 0.25 mV of vcore after start-up at codes 0 and 63.
      - rows ``startup_settle``, ``dip_settle``, ``filter_offset`` and
        ``test_en_step``
    * - 12
@@ -254,9 +257,12 @@ with the core extracted and the other blocks on their schematics.
      - A code written after start-up would reach vfilt only through the
        ladder, in 30 ms at tt and 0.2 s at slow.
      - high
-     - Each edge of each code bit kicks its own node through a 50 fF MIM,
-       and an NMOS on that node discharges the timer. The kick nodes rest
+     - Each edge of each code bit kicks its own node through an 8 by 8 um
+       MIM (about 130 fF against about 100 fF of extracted wiring), and an
+       nfet_01v8_lvt on that node discharges the timer. The kick nodes rest
        at vss through native pull-downs, so nothing draws current at rest.
+       The first 5 by 5 um kick did not close the bypass at ss, 1.6 V, 0 C
+       with passives low (``make crossings``).
      - row ``code_step_settle`` (code 0 to 13 in normal mode); bench
        ``search``, where the pins take over from the search
    * - 20
@@ -264,17 +270,24 @@ with the core extracted and the other blocks on their schematics.
        off injects charge onto vfilt.
      - high
      - The vcore MIM is gone and the ladder holds 2 pF. The bypass gate
-       falls through a pull-down of twelve long nfet_01v8 with their gates
-       on vcore, and its 2 pF to vdd holds it up through the supply ramp.
-     - rows ``startup_settle`` and ``test_en_step``
+       falls through a pull-down of twelve 10 um nfet_01v8 with their gates
+       on vcore until its inverter ends the fall, and its 2 pF to vdd holds
+       it up through the supply ramp. At code 0 the core carries about a
+       third of its code-13 current; a timer fed by one native unit opened
+       the bypass with vfilt 13 mV below vcore at slow (probed run), so the
+       timer now takes its current from the load.
+     - rows ``startup_settle`` and ``test_en_step``; bench ``startup`` runs
+       codes 0 and 63 too and fails when vfilt ends more than 0.5 mV off
+       vcore
    * - 21
      - A latch in the timer can keep its state through a dip, settle closed
        in an operating point, and a complementary bypass half turns on in
        a dip.
      - high
      - The timer's state is the charge on its capacitor; a dip discharges
-       it through the native into vdd. The bypass is NMOS only and its gate
-       falls with vdd. The end of test mode re-arms the timer too.
+       it through a small native into vdd, and test_en_n's rise with the
+       supply kicks it to vss. The bypass is NMOS only and its gate falls
+       with vdd. The end of test mode re-arms the timer too.
      - row ``dip_settle``; every normal-mode bench prints
        ``bypass_gate_v`` from its operating point or run and fails if the
        bypass conducts

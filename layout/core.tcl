@@ -286,11 +286,13 @@ mos gate_p2 sky130_fd_pr__pfet_01v8 39.0 $prow 0.42 0.5 ptop test_en_n vdd bypas
 mos mirror_p sky130_fd_pr__pfet_01v8 43.0 $prow 0.42 1 ptop mirror vdd mirror pbot
 mos timer_p sky130_fd_pr__pfet_01v8 47.0 $prow 0.42 1 ptop mirror vdd timer pbot
 mos keeper sky130_fd_pr__pfet_01v8_hvt 56.0 $prow 0.55 8 ptop bypass vdd timer pbot
-# five more fingers of the timer's mirror output, as narrow as the diode
-foreach {finger x} {2 63.0 3 66.0 4 69.0 5 72.0 6 75.0} { mos timer_p$finger sky130_fd_pr__pfet_01v8 $x $prow 0.42 1 ptop mirror vdd timer pbot }
-mos bypass_inv_p sky130_fd_pr__pfet_01v8 78.0 $prow 0.42 1 ptop bypass vdd bypass_n pbot
-rect nwell -3.0 [expr {$prow - 2.6}] 80.0 [expr {$prow + 1.6}]
-tap nsubdiff nsubdiffcont -2.5 79.5 [expr {$prow - 1.9}] pbot vdd
+# seven more fingers of the timer's mirror output, as narrow as the diode
+foreach {finger x} {2 63.0 3 66.0 4 69.0 5 72.0 6 75.0 7 78.0 8 81.0} {
+    mos timer_p$finger sky130_fd_pr__pfet_01v8 $x $prow 0.42 1 ptop mirror vdd timer pbot
+}
+mos bypass_inv_p sky130_fd_pr__pfet_01v8 84.0 $prow 0.42 1 ptop bypass vdd bypass_n pbot
+rect nwell -3.0 [expr {$prow - 2.6}] 86.0 [expr {$prow + 1.6}]
+tap nsubdiff nsubdiffcont -2.5 85.5 [expr {$prow - 1.9}] pbot vdd
 
 # TRIM INVERTERS, BYPASS GATE, RE-ARM AND MIRROR, NMOS
 set bottom [channel ntop [expr {$bottom - 1.0}] [concat $codes test_en test_en_n timer bypass $kicks sense bypass_n]]
@@ -323,7 +325,7 @@ foreach {name l gate source drain} {
 tap psubdiff psubdiffcont -2.5 [expr {$x + 1.5}] [expr {$nrow - 1.9}] nbot vss
 
 # LIMITER
-# Twelve 5 um nfets in series from gate_low to vss, gates on vcore, in three rows.
+# Twelve 10 um nfets in series from gate_low to vss, gates on vcore, in three rows.
 set chain gate_low
 for {set step 1} {$step < 12} {incr step} { lappend chain limit$step }
 lappend chain vss
@@ -333,7 +335,7 @@ for {set half 0} {$half < 3} {incr half} {
     set bottom [channel lbot$half [expr {$lrow - 2.8}] [lsort -unique [concat [lrange $chain [expr {4 * $half}] [expr {4 * $half + 4}]] vss]]]
     for {set step 0} {$step < 4} {incr step} {
         set index [expr {4 * $half + $step}]
-        mos limit_$index sky130_fd_pr__nfet_01v8 [expr {8.0 + 18.0 * $step}] $lrow 0.42 5 ltop$half vcore \
+        mos limit_$index sky130_fd_pr__nfet_01v8 [expr {8.0 + 18.0 * $step}] $lrow 0.42 10 ltop$half vcore \
             [lindex $chain [expr {$index + 1}]] [lindex $chain $index] lbot$half
     }
     tap psubdiff psubdiffcont -2.5 [expr {8.0 + 18.0 * 3 + 8.5}] [expr {$lrow - 1.9}] lbot$half vss

@@ -15,10 +15,10 @@ LADDER_W, LADDER_L = 0.6, 8         # 1.3 GOhm at tt, 0.12 at ff and 70 C, 12 at
 LADDER_CAP = (22, 22)               # about 1 pF a node
 BYPASS_W, BYPASS_L = 0.42, 0.15
 TIMER_CAP = (16, 16)               # about 0.5 pF: trips at 1.4 to 3 times the core settling; wiring kicks stay small
-TIMER_FINGERS = 6                  # timer current 6/16 of the core current
+TIMER_FINGERS = 8                  # timer current 8/16 of the core current
 KICK_CAP = (8, 8)                   # about 130 fF against 100 fF of kick wiring: 0.9 V kick at 1.6 V
 GATE_CAP = (32, 32)                # about 2 pF: its ramp current is 3 times the limiter at ff, 1.6 V
-LIMITER_STACK, LIMITER_W, LIMITER_L = 12, 0.42, 5   # turns the bypass off over 0.1 to 3 ms
+LIMITER_STACK, LIMITER_W, LIMITER_L = 12, 0.42, 10  # loses to the gate capacitor's ramp current at sf and ff, 70 C
 
 JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
              'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
@@ -121,8 +121,8 @@ mos("MT7", "nfet_01v8", 1600, 1900, "sense", "sense", "vss", "vss", 0.42, 1, "di
 mos("MT3", "nfet_01v8", 1800, 1750, "mirror", "bypass", "mirror_low", "vss", 0.42, 0.5, "off once tripped")
 mos("MT4", "pfet_01v8", 1800, 1600, "mirror", "mirror", "vdd", "vdd", 0.42, 1)
 for finger in range(TIMER_FINGERS):
-    mos(f"MT5{'abcdef'[finger]}", "pfet_01v8", 3200 + 200 * finger, 1600, "timer", "mirror", "vdd", "vdd",
-        0.42, 1, "six fingers as MT4: narrow pfets do not scale with W" if finger == 0 else None)
+    mos(f"MT5{'abcdefgh'[finger]}", "pfet_01v8", 3200 + 200 * finger, 1600, "timer", "mirror", "vdd", "vdd",
+        0.42, 1, "eight fingers as MT4: narrow pfets do not scale with W" if finger == 0 else None)
 mos("MT6", "pfet_01v8_hvt", 2000, 1450, "timer", "bypass", "vdd", "vdd", 0.55, 8, "keeper, on only once tripped")
 
 # BYPASS GATE

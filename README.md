@@ -25,15 +25,18 @@ on sdo and writes it to the trim pins.
 ## Filter bypass
 
 The ladder is gigaohms, so an NMOS bypass ties each of its nodes to vcore
-while the core settles. A timer in the core, a copy of a native unit charging
-0.5 pF, holds the bypass until it trips, and the bypass gate then falls
-through a current-limited pull-down (about 0.7 ms at the slow corner, in a
-probed rerun of bench startup on the schematic), so only overlap charge
-reaches vfilt. The bypass closes again after a supply dip (its gate has 2 pF
-to vdd), after any edge of a code bit and at the end of test mode (each of
-these discharges the timer through a small MIM and an NMOS), and it stays
-closed while test_en is high. Once open it draws no current. Every
-normal-mode bench checks that the bypass is open.
+while the core settles. A timer in the core holds the bypass until it trips.
+It charges 0.5 pF with a copy of the core's own current: a sixteenth of the
+diode load, mirrored eight times, so its time follows the core's settling at
+every code and corner. The bypass gate then falls through a current-limited
+pull-down, its inverter ends the fall, and a small gate on vmid puts back the
+charge that the switches take, so vfilt ends within 0.25 mV of vcore at codes
+0 and 63 at tt, slow and fast (bench startup, core extracted). The bypass
+closes again after a supply dip (its gate has 2 pF to vdd), after any edge of
+a code bit and at the end of test mode (each of these discharges the timer
+through a small MIM and an NMOS), and it stays closed while test_en is high.
+Once open it draws no current. Every normal-mode bench checks that the bypass
+is open.
 
 ## Results
 
