@@ -22,17 +22,17 @@ merges them. Every track ends on a metal2 spine in the bus on the right,
 where every net is labelled.
 
 We ran ``signoff run signoff/wander_volt_core.toml`` on the drawn core
-(commit 7389e6e), which judges the locked row psr_100k on the extracted
+(commit c9ca83e), which judges the locked row psr_100k on the extracted
 netlist (bench ``psr`` of that configuration, bench/psr_core.sp).
 
 ========================================  ==================================
 Item                                      Result
 ========================================  ==================================
 DRC, KLayout deck and Magic               no violation
-LVS                                       169 devices and 11 ports match
-psr_100k at tt, slow, fast (extracted)    66.8, 68.0, 72.1 dB (at least 30)
+LVS                                       171 devices and 11 ports match
+psr_100k at tt, slow, fast (extracted)    66.9, 68.2, 72.1 dB (at least 30)
 core.area_um2                             86991
-core.wiring_fF                            3618
+core.wiring_fF                            3650
 ========================================  ==================================
 
 The figures of the whole circuit with the extracted core are in the README

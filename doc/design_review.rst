@@ -63,13 +63,13 @@ First review
        trim range, and CI at tt, ss and ff shows none of it.
      - high
      - The crossings were run once outside CI (``make crossings``, core
-       extracted). The search saturates at sf (code 0, vref 0.735 to
-       0.747 V) and at fs (code 63, 0.649 and 0.656 V where it finished),
-       and tc_box is 230 and 224 ppm/C there. With the kit's process
-       statistics and mismatch, 100 samples at 27 C, all trim into the window
-       (0.6966 to 0.7010 V, sigma 0.80 mV) and none saturates, so the
-       process draw is far narrower than sf and fs. A coarse trim is the
-       first mode beyond the specification.
+       extracted). The search saturates at sf (code 0, vref 0.734 to
+       0.747 V) and at fs (code 63, 0.645 to 0.655 V), and tc_box is 234
+       and 222 ppm/C there. With the kit's process statistics and
+       mismatch, 100 samples at 27 C, all trim into the window (0.6974 to
+       0.7011 V, sigma 0.79 mV) and none saturates, so the process draw is
+       far narrower than sf and fs. A coarse trim is the first mode beyond
+       the specification.
      - ``make crossings`` (doc/crossings.rst); listed in signoff/pending as
        ``crossings_trim_saturation``
    * - 6
@@ -90,10 +90,12 @@ First review
        at 0 C, and the buffer's crossover and slew with it.
      - medium
      - The buffer is sized at the slow corner and gets 0.5 ms of the
-       start-up budget. At the slow corner vref settles in 0.99 ms; at ss,
-       2.0 V, 0 C in 0.90 ms and at ss with passives low in 0.90 ms
-       (``make crossings``). At ss, 2.0 V, 0 C the bypass reopens too late
-       after a dip, listed as ``crossings_bypass_ss_high``.
+       start-up budget. At the slow corner vref settles in 0.99 ms and at
+       ss with passives low in 0.90 ms (``signoff run``, ``make
+       crossings``). At ss, 2.0 V, 0 C bench startup stops at code 0, where
+       vfilt ends 0.62 mV off vcore (listed as
+       ``crossings_startup_code0``); the bypass now reopens in time after a
+       dip there.
      - row ``startup_settle`` at the slow corner; ``make crossings``
    * - 9
      - Trimming by dV also tilts the core by about 0.23 dV over 0 to 70 C,
@@ -177,8 +179,8 @@ with the core extracted and the other blocks on their schematics.
      - high
      - Two sections of pfet_01v8_hvt, W 0.6 um, L 8 um, gate at vss and
        well on the source side, with 1 pF of cap_mim_m3_1 at each node. The
-       vcore MIM is gone. The filter's own share at 100 kHz is 33.2 to
-       38.1 dB and the rejection at vfilt 52.4 to 57.7 dB, core extracted.
+       vcore MIM is gone. The filter's own share at 100 kHz is 30.9 to
+       35.6 dB and the rejection at vfilt 53.0 to 58.6 dB, core extracted.
      - rows ``filter_atten_100k`` and ``psr_100k`` at every corner; the
        planted fault that returns the output MIM to vdd
    * - 11
@@ -193,7 +195,7 @@ with the core extracted and the other blocks on their schematics.
        once tripped. The bypass gate falls through a current-limited
        pull-down, an inverter ends the fall, and a gate on vmid returns the
        switches' charge. Core extracted: leakage offset at 70 C at most
-       SEE_OFFSET mV, the step when the bypass opens at most SEE_STEP mV (slow),
+       0.17 mV, the step when the bypass opens at most 0.35 mV (slow),
        and vfilt within 0.25 mV of vcore after start-up at codes 0 and 63.
      - rows ``startup_settle``, ``dip_settle``, ``filter_offset`` and
        ``test_en_step``
@@ -202,7 +204,8 @@ with the core extracted and the other blocks on their schematics.
      - high
      - No coarse trim in this circuit. The trim saturates at sf and fs as
        in finding 5. The process statistics with mismatch give a trim yield
-       of 100 of 100 samples (doc/crossings.rst).
+       of 100 of 100 samples, and 300 mismatch samples at typical give
+       SEE_MM (doc/crossings.rst).
      - ``make crossings`` (doc/crossings.rst); signoff/pending
        ``crossings_trim_saturation``
    * - 13
@@ -228,7 +231,7 @@ with the core extracted and the other blocks on their schematics.
        since every bias follows the native.
      - medium
      - None in the specification, which holds typical only. The supply
-       current is printed at every corner: 0.018, 0.166 and 1.99 uA.
+       current is printed at every corner: 0.017, 0.166 and 1.99 uA.
      - stretch row ``idd_corners`` (aim 1 uA at fast, missed and listed)
    * - 16
      - The schematics were typed out by a shared writer and joined by
@@ -251,7 +254,7 @@ with the core extracted and the other blocks on their schematics.
        millivolts on a gigaohm ladder.
      - high
      - Every deck runs with gmin of 1e-15 S (the configuration's spice
-       options). The offset moves at most 38 uV between 1e-15 and 1e-16 S.
+       options). The offset moves at most 39 uV between 1e-15 and 1e-16 S.
      - row ``filter_gmin`` at every corner
    * - 19
      - A code written after start-up would reach vfilt only through the

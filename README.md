@@ -41,7 +41,7 @@ is open.
 ## Results
 
 The figures below come from `make signoff` (`signoff run` on both
-configurations) on 2026-12-25. The core is simulated on its extracted layout
+configurations) on 2026-12-25, at commit c9ca83e. The core is simulated on its extracted layout
 (capacitance only); the bias, buffer, comparator and test_mux are schematics
 with estimated wire loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.6 V,
 0 C, passives high) and fast (ff, 2.0 V, 70 C, passives low). No figure
@@ -50,25 +50,25 @@ comes from a model yet.
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | Supply current, test mode off, code 63 | at most 0.5 uA (stretch 0.25) | 0.166 uA | tt only | met, stretch met |
-| Box TC, 0 to 70 C, after trim | at most 200 ppm/C (stretch 100) | 19.9 ppm/C | 47.9 ppm/C (slow) | met, stretch met |
-| vref after the search, whole circuit, at tt | 0.6895 to 0.7105 V | 0.69846 V | tt only | met |
-| vref after the search, at 27 C | 0.6895 to 0.7105 V | 0.69846 V | 0.69846 V (tt) | met |
-| vref at the picked code, 30 mismatch samples | 0.6895 to 0.7105 V | 0.69753 to 0.70125 V | tt only | met |
-| Line sensitivity, 1.6 to 2.0 V | at most 1 %/V | 0.174 %/V | 0.228 %/V (fast) | met |
-| Supply rejection at 100 kHz at vfilt | at least 30 dB | 52.4 dB | 52.4 dB (tt) | met |
-| Buffer phase margin into 10 pF, mux off and on, 0 and 200 nA load | at least 45 deg | 57.4 deg | 56.2 deg (fast) | met |
+| Box TC, 0 to 70 C, after trim | at most 200 ppm/C (stretch 100) | 13.0 ppm/C | 53.4 ppm/C (slow) | met, stretch met |
+| vref after the search, whole circuit, at tt | 0.6895 to 0.7105 V | 0.69944 V | tt only | met |
+| vref after the search, at 27 C | 0.6895 to 0.7105 V | 0.69944 V | 0.69841 V (slow) | met |
+| vref at the picked code, 30 mismatch samples | 0.6895 to 0.7105 V | 0.69741 to 0.70126 V | tt only | met |
+| Line sensitivity, 1.6 to 2.0 V | at most 1 %/V | 0.193 %/V | 0.228 %/V (fast) | met |
+| Supply rejection at 100 kHz at vfilt | at least 30 dB | 53.0 dB | 53.0 dB (tt) | met |
+| Buffer phase margin into 10 pF, mux off and on, 0 and 200 nA load | at least 45 deg | 57.1 deg | 56.2 deg (fast) | met |
 | Settling to 1% after a 100 us supply ramp | at most 2 ms | 0.10 ms | 0.99 ms (slow) | met |
-| Supply rejection at vfilt, core alone (wander_volt_core) | at least 30 dB | 64.0 dB | | met; DRC clean, LVS match |
-| Filter's own attenuation at 100 kHz (project row) | at least 20 dB | | 33.2 dB (fast) | met |
-| vfilt less vcore at DC, leakage at 70 C (project row) | at most 0.5 mV | | 0.17 mV (slow) | met |
-| Move of that offset between gmin 1e-15 and 1e-16 S (project row) | at most 50 uV | | 38 uV (slow) | met |
-| Settling after a dip to 0.4 V for 200 us (project row) | at most 2 ms | | 1.66 ms (slow) | met |
-| Settling after a code step from 0 to 13 (project row) | at most 2 ms | | 0.27 ms (fast) | met |
-| Step in vref when test_en falls (project row) | at most 0.5 mV | | 0.39 mV (slow) | met |
-| DC load sourced with vref within 1% (project row) | at least 200 nA | | 20.5 uA (slow) | met |
-| Largest code step, 30 mismatch samples (project row) | at most 1.09 % | 0.77 to 0.82 % | tt only | met |
-| Zero-TC point of the core at code 13 (project row) | 0.690 to 0.710 V | 0.7017 V | tt only | met |
-| Buffer settling after the ramp (project row) | at most 500 us | | 112 us (slow) | met |
+| Supply rejection at vfilt, core alone (wander_volt_core) | at least 30 dB | 66.9 dB | 66.9 dB (tt) | met; DRC clean, LVS match |
+| Filter's own attenuation at 100 kHz (project row) | at least 20 dB | 34.4 dB | 30.9 dB (fast) | met |
+| vfilt less vcore at DC, leakage at 70 C (project row) | at most 0.5 mV | 0.09 mV | 0.17 mV (slow) | met |
+| Move of that offset between gmin 1e-15 and 1e-16 S (project row) | at most 50 uV | 22 uV | 39 uV (slow) | met |
+| Settling after a dip to 0.4 V for 200 us (project row) | at most 2 ms | 0.34 ms | 1.87 ms (slow) | met |
+| Settling after a code step from 0 to 13 (project row) | at most 2 ms | 0.03 ms | 0.07 ms (slow) | met |
+| Step in vref when test_en falls (project row) | at most 0.5 mV | 0.002 mV | 0.35 mV (slow) | met |
+| DC load sourced with vref within 1% (project row) | at least 200 nA | 41.3 uA | 20.5 uA (slow) | met |
+| Largest code step, 30 mismatch samples (project row) | at most 1.09 % | 0.75 to 0.83 % | tt only | met |
+| Zero-TC point of the core at code 13 (project row) | 0.690 to 0.710 V | 0.7013 V | tt only | met |
+| Buffer settling after the ramp (project row) | at most 500 us | 90 us | 112 us (slow) | met |
 | Comparator output, test mode off (project row) | at most 0.18 V | | 0.22 uV (fast) | met |
 | Supply current at every corner (stretch aim) | at most 1 uA | 0.166 uA | 1.99 uA (fast) | missed (stretch) |
 | vref noise 0.1 to 10 Hz, estimate from .noise (stretch) | at most 20 uV rms | | 19.3 uV rms (tt) | met (stretch) |
