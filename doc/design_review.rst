@@ -204,8 +204,9 @@ with the core extracted and the other blocks on their schematics.
      - high
      - No coarse trim in this circuit. The trim saturates at sf and fs as
        in finding 5. The process statistics with mismatch give a trim yield
-       of 100 of 100 samples, and 300 mismatch samples at typical give
-       SEE_MM (doc/crossings.rst).
+       of 100 of 100 samples, and 300 mismatch samples at typical all trim
+       into the window (0.6966 to 0.7013 V, sigma 0.88 mV, largest code
+       step 0.84 %) (doc/crossings.rst).
      - ``make crossings`` (doc/crossings.rst); signoff/pending
        ``crossings_trim_saturation``
    * - 13

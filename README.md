@@ -115,8 +115,11 @@ generated from them:
                       # temperature and passives, then 100 samples of process and mismatch
     make mismatch     # 300 mismatch samples of trim_dc at typical (after make crossings)
 
+Both take JOBS=N, the number of simulator runs at once (two unless given).
 They use bench/crossings.toml, a configuration with its own corners and no
-limits, which CI does not run.
+limits, which CI does not run. The last record took 46 minutes for the
+crossings, 7 for the process statistics and 95 for the 300 samples, run side
+by side on eight cores.
 
 ## Layout of the repository
 
