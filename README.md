@@ -118,8 +118,8 @@ generated from them:
 Both take JOBS=N, the number of simulator runs at once (two unless given).
 They use bench/crossings.toml, a configuration with its own corners and no
 limits, which CI does not run. The last record took 46 minutes for the
-crossings, 7 for the process statistics and 95 for the 300 samples, run side
-by side on eight cores.
+crossings (two runs at a time), 7 for the process statistics and 95 for the
+300 samples (five at a time), side by side with other work on eight cores.
 
 ## Layout of the repository
 
