@@ -216,10 +216,11 @@ body effect of the native differs between the kit's corners. At fs, 0 C
 that reference gave 41 pA where one core unit carried 25 pA; at sf, 0 C it
 gave 651 pA against 191 pA. The native unit that charged the timer from
 0 V was worse: 1.3 nA at 0.5 V at sf, 0 C and 55 pA at fs, 0 C. So the
-timer took 11 ms at fs, 0 C, while at sf, 0 C it tripped during the supply
-ramp. The core's own settling (vcore within 0.2 %, bypass held closed),
-times its unit current, came out near 33 pA ms at fs, ss, tt and slow, so a
-copy of the core's current is the right clock. A probe at code 0 then
+timer took 11 ms at fs, 0 C, while at sf, 0 C it tripped as the supply
+ramp ended, before vcore had settled. The core's own settling (vcore
+within 0.2 %, bypass held closed), times its unit current, came out near
+33 pA ms at fs, ss, tt and slow, so a copy of the core's current is the
+right clock. A probe at code 0 then
 showed that a copy of one native unit is not enough either: at code 0 the
 core carries about a third of its code-13 current and settles three times
 slower (3.1 ms at slow), and the bypass opened with vfilt 13 mV below vcore
