@@ -14,8 +14,8 @@ xfix vdd sel test_en_level test_sel_level force vref cmp reference_fixture
 .control
 set num_threads=1
 
-* The start-up kick, the core's start and the bypass timer's fall are over by 6 ms at every corner
-* and crossing (the timer trips last at fs, 0 C).
+* The start-up kick, the core's start and the bypass gate's fall were over by 6 ms at every corner
+* and at every crossing of make crossings; at fs, 0 C they were not over by 3 ms.
 tran 2u 10m 0 5u uic
 meas tran idd_a avg i(vdd) from=8m to=10m
 meas tran idd_early avg i(vdd) from=6m to=8m

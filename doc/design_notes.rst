@@ -2,7 +2,8 @@ Design notes
 ============
 
 Failures met while the circuit was built, each with its cause and fix.
-All figures are on the schematic. Where a note names a bench, the figure
+Figures are on the schematic unless a note says that the core was
+extracted. Where a note names a bench, the figure
 comes from a ``signoff sim`` run of it; the others come from scratch decks
 made from such a run, as each note says. The buffer and comparator figures
 were measured while those blocks were designed, on scratch decks and on the
@@ -255,8 +256,10 @@ before the layout was drawn, the bypass opened after vcore was within
 0 C, ss at 2.0 V, sf), and vfilt was within 0.75 mV of vcore at 14 ms. On
 the drawn core, whose bypass_n wiring runs beside the ladder, the two gates
 over-corrected: the step when test_en fell was +0.52 mV at slow (``signoff
-run``). Without the gate on vfilt it is 0.12 mV at slow, 0.01 mV at tt and
-0.06 mV at fast (``signoff sim`` of bench ``rearm``, core extracted). The
+run``). Without the gate on vfilt, and with the limiter then at 5 um, it was
+0.12 mV at slow, 0.01 mV at tt and 0.06 mV at fast (``signoff sim`` of bench
+``rearm``, core extracted); with the limiter at 10 um it is 0.35, 0.002 and
+0.06 mV (``signoff run`` at c9ca83e). The
 drawn core's crossing figures are in doc/crossings.rst.
 
 Bypass opened during the ramp at sf and ff, 70 C
@@ -277,4 +280,15 @@ edited so, before it was drawn, vref settled in 0.32 ms at sf, 70 C and
 0.10 ms at ff, 1.6 V, 70 C, the dip at slow in 1.90 ms, and the step when
 test_en fell was 0.34 mV at slow. The drawn figures are in the README and
 doc/crossings.rst.
+
+Supply current still moving at 4 ms
+-----------------------------------
+
+Bench ``idd`` averaged the supply current over 3 to 4 ms and 4 to 5 ms and
+failed when the two differed by more than 2 %. With the timer fed by the
+load's copy, the bypass at fs, 0 C was still falling in that time, and a
+probed rerun of the crossing deck of ``idd`` there failed the check. The bench now runs
+10 ms and compares 6 to 8 ms with 8 to 10 ms; ``make crossings`` at
+c9ca83e passed it at every crossing, and the figures did not move by more
+than 0.4 % between the two windows there.
 

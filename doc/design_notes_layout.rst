@@ -142,3 +142,13 @@ With four tracks above the filter row, the top one came within 1 um of the
 first capacitor's bottom plate (capm.2b_a, capm.11). The capacitor column
 now starts 1 um higher.
 
+Metal1 of the load copy's gate contacts
+---------------------------------------
+
+The load's copy is drawn by hand beside the load, not by the row procedure,
+and its first version failed DRC: its top gate strap, 0.32 um wide, met the
+0.4 um via pad to vss with notches under 0.14 um (met1.2), and its bottom
+gate contact was below the metal1 minimum area (met1.6). The top strap is
+now as wide as the via pad, and the bottom contact has the same metal1
+extension as the row devices' gates.
+

@@ -161,7 +161,9 @@ Review of the first circuit
 The first circuit was rerun with decks kept out of the project. The
 figures in the failing cases are that review's. Where the covering bench
 is named, its figures come from ``signoff run signoff/wander_volt.toml``
-with the core extracted and the other blocks on their schematics.
+at commit c9ca83e, with the core extracted and the other blocks on their
+schematics, and those of ``make crossings`` and ``make mismatch`` from
+doc/crossings.rst, at the same commit.
 
 .. list-table::
    :header-rows: 1

@@ -284,10 +284,9 @@ for {set bit 0} {$bit <= 6} {incr bit} {
 mos gate_p1 sky130_fd_pr__pfet_01v8_hvt 35.0 $prow 0.42 2 ptop timer vdd bypass pbot
 mos gate_p2 sky130_fd_pr__pfet_01v8 39.0 $prow 0.42 0.5 ptop test_en_n vdd bypass pbot
 mos mirror_p sky130_fd_pr__pfet_01v8 43.0 $prow 0.42 1 ptop mirror vdd mirror pbot
-mos timer_p sky130_fd_pr__pfet_01v8 47.0 $prow 0.42 1 ptop mirror vdd timer pbot
 mos keeper sky130_fd_pr__pfet_01v8_hvt 56.0 $prow 0.55 8 ptop bypass vdd timer pbot
-# seven more fingers of the timer's mirror output, as narrow as the diode
-foreach {finger x} {2 63.0 3 66.0 4 69.0 5 72.0 6 75.0 7 78.0 8 81.0} {
+# the timer's mirror output: eight fingers as narrow as the diode, the first beside it
+foreach {finger x} {1 47.0 2 63.0 3 66.0 4 69.0 5 72.0 6 75.0 7 78.0 8 81.0} {
     mos timer_p$finger sky130_fd_pr__pfet_01v8 $x $prow 0.42 1 ptop mirror vdd timer pbot
 }
 mos bypass_inv_p sky130_fd_pr__pfet_01v8 84.0 $prow 0.42 1 ptop bypass vdd bypass_n pbot
@@ -421,6 +420,7 @@ foreach {name w top bottom} {
     mim cap_$name [expr {$spine_x0 - 3.0 - $w / 2.0}] $y $w $l $top $bottom
     set y [expr {$y + $l / 2.0 + 3.6}]
 }
+set kick_w 8.0
 foreach kick $kicks {
     if {$kick eq "kick_test"} {
         set source test_en_n
@@ -428,9 +428,9 @@ foreach kick $kicks {
         set bit [string index $kick 4]
         set source [expr {[string index $kick 5] eq "r" ? "code$bit" : "code${bit}_n"}]
     }
-    set y [expr {$y + 4.2}]
-    mim cap_$kick [expr {$spine_x0 - 7.0}] $y 8 8 $source $kick
-    set y [expr {$y + 7.6}]
+    set y [expr {$y + $kick_w / 2.0 + 0.2}]
+    mim cap_$kick [expr {$spine_x0 - 3.0 - $kick_w / 2.0}] $y $kick_w $kick_w $source $kick
+    set y [expr {$y + $kick_w / 2.0 + 3.6}]
 }
 
 # SPINES

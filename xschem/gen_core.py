@@ -14,10 +14,10 @@ LOGIC_W, LOGIC_L = 0.42, 0.5
 LADDER_W, LADDER_L = 0.6, 8         # 1.3 GOhm at tt, 0.12 at ff and 70 C, 12 at ss and 0 C (gate at vss)
 LADDER_CAP = (22, 22)               # about 1 pF a node
 BYPASS_W, BYPASS_L = 0.42, 0.15
-TIMER_CAP = (16, 16)               # about 0.5 pF: trips at 1.4 to 3 times the core settling; wiring kicks stay small
+TIMER_CAP = (16, 16)               # about 0.5 pF: large against the wiring that couples the ramp onto the timer
 TIMER_FINGERS = 8                  # timer current 8/16 of the core current
-KICK_CAP = (8, 8)                   # about 130 fF against 100 fF of kick wiring: 0.9 V kick at 1.6 V
-GATE_CAP = (32, 32)                # about 2 pF: its ramp current is 3 times the limiter at ff, 1.6 V
+KICK_CAP = (8, 8)                   # about 130 fF against about 95 fF of extracted kick wiring
+GATE_CAP = (32, 32)                # about 2 pF: its ramp current holds the gate up against the limiter
 LIMITER_STACK, LIMITER_W, LIMITER_L = 12, 0.42, 10  # loses to the gate capacitor's ramp current at sf and ff, 70 C
 
 JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
@@ -128,7 +128,7 @@ mos("MT6", "pfet_01v8_hvt", 2000, 1450, "timer", "bypass", "vdd", "vdd", 0.55, 8
 # BYPASS GATE
 # bypass = !(timer & !test_en), falling through the limiter so that only overlap charge reaches vfilt.
 text("BYPASS GATE", 2200, 1500, 0.3)
-mos("MG1P", "pfet_01v8_hvt", 2200, 1600, "bypass", "timer", "vdd", "vdd", 0.42, 2, "hvt: trips with timer near 0.9 V")
+mos("MG1P", "pfet_01v8_hvt", 2200, 1600, "bypass", "timer", "vdd", "vdd", 0.42, 2, "hvt: trips with the timer an hvt threshold below vdd")
 mos("MG2P", "pfet_01v8", 2400, 1600, "bypass", "test_en_n", "vdd", "vdd", 0.42, 0.5)
 mos("MG1N", "nfet_01v8", 2200, 1800, "bypass", "timer", "gate_mid", "vss", 0.42, 1)
 mos("MG2N", "nfet_01v8", 2200, 1950, "gate_mid", "test_en_n", "gate_low", "vss", 0.42, 1)
@@ -144,7 +144,7 @@ mos("MG3P", "pfet_01v8", 2600, 2500, "bypass_n", "bypass", "vdd", "vdd", 0.42, 1
 mos("MG3N", "nfet_01v8", 2600, 2650, "bypass_n", "bypass", "vss", "vss", 0.42, 1)
 mos("MG4N", "nfet_01v8", 2800, 2650, "gate_low", "bypass_n", "vss", "vss", 0.42, 0.5, "ends the fall")
 mos("MC1", "nfet_01v8", 3000, 2650, "bypass_n", "vmid", "bypass_n", "vss", 0.42, 0.5,
-    "gate on vmid: no junction; with the wiring, the step at test_en's fall is 0.1 to 0.2 mV")
+    "gate on vmid: no junction on the ladder")
 mos("ME1P", "pfet_01v8", 2600, 1600, "test_en_n", "test_en", "vdd", "vdd", LOGIC_W, LOGIC_L)
 mos("ME1N", "nfet_01v8", 2600, 1800, "test_en_n", "test_en", "vss", "vss", LOGIC_W, LOGIC_L)
 
@@ -158,7 +158,7 @@ for bit in range(TRIM_BITS):
         first = bit == 0 and column == 0
         mim(f"CK{bit}{edge.upper()}", x, y, source, kick, KICK_CAP, "edge coupling" if first else None)
         mos(f"MK{bit}{edge.upper()}", "nfet_01v8_lvt", x, y + 120, "timer", kick, "vss", "vss", 0.42, 1,
-            "lvt: on with 0.9 V of kick" if first else None)
+            "lvt: on with a kick of under 1 V" if first else None)
         mos(f"MD{bit}{edge.upper()}", "nfet_05v0_nvt", x, y + 240, kick, "vss", "vss", "vss", 1, 4,
             "native pull-down: no static current" if first else None)
 

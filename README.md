@@ -30,8 +30,9 @@ It charges 0.5 pF with a copy of the core's own current: a sixteenth of the
 diode load, mirrored eight times, so its time follows the core's settling at
 every code and corner. The bypass gate then falls through a current-limited
 pull-down, its inverter ends the fall, and a small gate on vmid puts back the
-charge that the switches take, so vfilt ends within 0.25 mV of vcore at codes
-0 and 63 at tt, slow and fast (bench startup, core extracted). The bypass
+charge that the switches take, so vfilt ends within 0.31 mV of vcore at codes
+0 and 63 at tt, slow and fast (bench startup in the signoff run at commit
+c9ca83e, core extracted). The bypass
 closes again after a supply dip (its gate has 2 pF to vdd), after any edge of
 a code bit and at the end of test mode (each of these discharges the timer
 through a small MIM and an NMOS), and it stays closed while test_en is high.
