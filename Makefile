@@ -3,6 +3,7 @@
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 PYTEST_VERSION ?= 9.2.0
+MATPLOTLIB_VERSION ?= 3.11.2
 VENV := .venv
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
@@ -11,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Icarus 13 in /usr/local/bin matches ngspice's d_cosim library; /usr/bin has an older one
 export PATH := /usr/local/bin:$(PATH)
 
-.PHONY: all netlists rtl schematics layout search signoff test pytest clean crossings mismatch
+.PHONY: all netlists rtl schematics layout search signoff test pytest matplotlib plots clean crossings mismatch
 
 all: netlists rtl layout
 
@@ -49,15 +50,34 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run -v $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# pytest goes into a virtual environment of the project's, since the system Python is externally managed
+# pytest and matplotlib go into a virtual environment of the project's, since the system Python is externally managed
 pytest: $(VENV)/bin/pytest
 
-$(VENV)/bin/pytest:
+$(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)
+
+$(VENV)/bin/pytest: | $(VENV)/bin/python
 	$(VENV)/bin/python -m pip install --quiet pytest==$(PYTEST_VERSION)
 
-test: pytest all
+# pip leaves no file of a fixed name for matplotlib, so a stamp in the environment stands for the pinned version
+MATPLOTLIB_STAMP := $(VENV)/matplotlib-$(MATPLOTLIB_VERSION).stamp
+
+matplotlib: $(MATPLOTLIB_STAMP)
+
+$(MATPLOTLIB_STAMP): | $(VENV)/bin/python
+	$(VENV)/bin/python -m pip install --quiet matplotlib==$(MATPLOTLIB_VERSION)
+	touch $@
+
+test: pytest matplotlib all
 	$(VENV)/bin/python -m pytest tests
+
+# DATASHEET PLOTS
+# Drawn into doc/ from the run folder that RUN names
+RUN ?= build/signoff/wander_volt
+PLOTS := vref_temperature vref_code rejection startup
+
+plots: matplotlib
+	for plot in $(PLOTS); do $(VENV)/bin/python doc/plots/$$plot.py $(RUN) || exit 1; done
 
 # CROSSINGS AND MISMATCH
 # Outside CI. Each part reruns when the cells or the benches change, and doc/crossings.rst is written again

@@ -24,6 +24,7 @@ if bypass_gate_v gt 0.35
   quit 1
 end
 ac dec 20 1k 1meg
+wrdata psr_freq.txt vdb(xfix.xtop.vfilt) vdb(xfix.xtop.vcore)
 meas ac gain_filt find vdb(xfix.xtop.vfilt) at=100k
 meas ac gain_core find vdb(xfix.xtop.vcore) at=100k
 if gain_filt gt 0 or gain_core gt 0

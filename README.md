@@ -98,8 +98,8 @@ that the tester read back on sdo and the trimmed vref:
 
     make search
 
-The project's own tests (the measurement code of the benches and the trim
-logic in Icarus):
+The project's own tests (the measurement code of the benches, the plot
+scripts and the trim logic in Icarus):
 
     make test
 
@@ -108,6 +108,17 @@ The core drawn by Magic, written to build/layout/core.gds:
     make layout
 
 `make signoff` runs every configuration in signoff/ whole, as CI does.
+
+The datasheet plots (vref against temperature and against code, supply
+rejection, start-up) are drawn into doc/ from the files that the benches
+write in a sign-off run folder. matplotlib is installed into .venv first:
+
+    make plots RUN=build/signoff/wander_volt
+
+The PNGs are committed beside their scripts. Those in doc/ now were drawn
+from `signoff sim signoff/wander_volt.toml tc psr startup --corner
+tt,slow,fast` at e39467c with the psr deck's frequency data added, not from a
+whole sign-off run, and are to be drawn again from the next one.
 
 Two longer runs stay outside CI and write doc/crossings.rst, which is
 generated from them:
@@ -133,7 +144,7 @@ crossings (two runs at a time), 7 for the process statistics and 95 for the
 | bench/ | ngspice benches, their fixtures, the tester program for the search, the measurement code, and the crossing and mismatch runs |
 | signoff/ | the signoff configurations (the whole circuit, and the drawn core alone), the locked limits and the pending list |
 | tests/ | pytest and Icarus tests, cases/ for their input files, faults/ for planted bugs |
-| doc/ | design review, design notes, layout notes and the picture of the core |
+| doc/ | design review, design notes, layout notes, the picture of the core, the datasheet plots and their scripts (plots/) |
 
 bias, buffer, comparator and test_mux are xschem schematics, drawn with
 wires and edited in place. The core's regular native array and re-arm cells
