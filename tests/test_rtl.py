@@ -53,3 +53,9 @@ def test_build_script(tmp_path):
     for top in ("trim_logic", "search_top"):
         text = (tmp_path / f"{top}.vvp").read_text(errors="replace")
         assert re.search(rf'\.scope module, "{top}" "{top}"', text), f"{top}.vvp has no {top} root"
+
+
+def test_logic_bench(tmp_path):
+    run = subprocess.run(["sh", str(ROOT / "bench" / "logic.sh"), str(tmp_path)], capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert re.search(r"(?m)^bench_failures = 0$", run.stdout), run.stdout + run.stderr
