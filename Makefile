@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Icarus 13 in /usr/local/bin matches ngspice's d_cosim library; /usr/bin has an older one
 export PATH := /usr/local/bin:$(PATH)
 
-.PHONY: all netlists rtl schematics layout search logic signoff test pytest matplotlib plots clean crossings mismatch
+.PHONY: all netlists rtl schematics layout search logic signoff test pytest matplotlib plots clean crossings mismatch model-sweep model-spreads
 
 all: netlists rtl layout
 
@@ -114,6 +114,24 @@ build/mismatch/seconds: $(BENCH_INPUTS) signoff/wander_volt.toml signoff/wander_
 		> build/mismatch/trim_dc.log 2>&1 || { tail -20 build/mismatch/trim_dc.log; exit 1; }; \
 	git describe --always --dirty > build/mismatch/commit; \
 	echo $$(( $$(date +%s) - start )) > build/mismatch/seconds
+
+# MODEL SWEEP
+# Outside CI. Bench model fits the model at tt, slow and fast; the model then trims every corner and 1,000
+# samples drawn with the spreads in model/spreads.csv, and doc/model_sweep.rst is written from it.
+# make model-spreads writes model/spreads.csv again from the sample folders of make crossings and make mismatch.
+MODEL_SWEEP := build/model-sweep
+
+model-sweep: all
+	rm -rf $(MODEL_SWEEP)
+	mkdir -p $(MODEL_SWEEP)
+	start=$$(date +%s); \
+	signoff sim signoff/wander_volt.toml model --corner tt,slow,fast -j $(JOBS) --out $(MODEL_SWEEP)/fits \
+		> $(MODEL_SWEEP)/fits.log 2>&1 || { tail -20 $(MODEL_SWEEP)/fits.log; exit 1; }; \
+	$(PYTHON) bench/model_sweep.py --fits $(MODEL_SWEEP)/fits --spreads model/spreads.csv --work $(MODEL_SWEEP)/runs \
+		--output doc/model_sweep.rst --seconds $$(( $$(date +%s) - start )) --commit $$(git describe --always --dirty)
+
+model-spreads:
+	$(PYTHON) bench/model_spreads.py --mc $(CROSSINGS)/mc --mismatch build/mismatch --output model/spreads.csv
 
 clean:
 	rm -rf build
