@@ -124,11 +124,11 @@ MODEL_SWEEP := build/model-sweep
 model-sweep: all
 	rm -rf $(MODEL_SWEEP)
 	mkdir -p $(MODEL_SWEEP)
-	start=$$(date +%s); \
+	start=$$(date +%s); commit=$$(git describe --always --dirty); \
 	signoff sim signoff/wander_volt.toml model --corner tt,slow,fast -j $(JOBS) --out $(MODEL_SWEEP)/fits \
 		> $(MODEL_SWEEP)/fits.log 2>&1 || { tail -20 $(MODEL_SWEEP)/fits.log; exit 1; }; \
 	$(PYTHON) bench/model_sweep.py --fits $(MODEL_SWEEP)/fits --spreads model/spreads.csv --work $(MODEL_SWEEP)/runs \
-		--output doc/model_sweep.rst --seconds $$(( $$(date +%s) - start )) --commit $$(git describe --always --dirty)
+		--output doc/model_sweep.rst --seconds $$(( $$(date +%s) - start )) --commit $$commit
 
 model-spreads:
 	$(PYTHON) bench/model_spreads.py --mc $(CROSSINGS)/mc --mismatch build/mismatch --output model/spreads.csv
