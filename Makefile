@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Icarus 13 in /usr/local/bin matches ngspice's d_cosim library; /usr/bin has an older one
 export PATH := /usr/local/bin:$(PATH)
 
-.PHONY: all netlists rtl schematics layout search signoff test pytest clean crossings mismatch
+.PHONY: all netlists rtl schematics layout search flow signoff test pytest clean crossings mismatch
 
 all: netlists rtl layout
 
@@ -43,6 +43,10 @@ build/rtl/search_top.vvp: rtl/build_vvp.sh $(wildcard rtl/*.sv) bench/tester.sv 
 
 search: all
 	signoff sim signoff/wander_volt.toml search --corner tt
+
+# The trim logic to GDS in the stock OpenROAD flow, then timed at the slow and fast corners
+flow:
+	sh flow/run.sh build/flow
 
 # Every configuration is run whole, and the pending list is printed whatever the verdicts
 signoff: all
