@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Icarus 13 in /usr/local/bin matches ngspice's d_cosim library; /usr/bin has an older one
 export PATH := /usr/local/bin:$(PATH)
 
-.PHONY: all netlists rtl schematics layout search logic signoff test pytest matplotlib plots clean crossings mismatch model-sweep model-spreads
+.PHONY: all netlists rtl schematics layout search logic flow signoff test pytest matplotlib plots clean crossings mismatch model-sweep model-spreads
 
 all: netlists rtl layout
 
@@ -47,6 +47,10 @@ search: all
 
 logic:
 	sh bench/logic.sh build/logic
+
+# The trim logic to GDS in the stock OpenROAD flow, then timed at the slow and fast corners
+flow:
+	sh flow/run.sh build/flow
 
 # Every configuration is run whole, and the pending list is printed whatever the verdicts
 signoff: all
