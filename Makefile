@@ -45,6 +45,7 @@ build/rtl/search_top.vvp: rtl/build_vvp.sh $(wildcard rtl/*.sv) bench/tester.sv 
 search: all
 	signoff sim signoff/wander_volt.toml search --corner tt
 
+# The logic bench and the reset test around the model, as bench logic runs them
 logic:
 	sh bench/logic.sh build/logic
 

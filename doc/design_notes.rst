@@ -292,3 +292,17 @@ probed rerun of the crossing deck of ``idd`` there failed the check. The bench n
 c9ca83e passed it at every crossing, and the figures did not move by more
 than 0.4 % between the two windows there.
 
+
+Trimmed match of the model blind to crossed trim switches
+---------------------------------------------------------
+
+With the drains of the trim switches of bits 3 and 4 crossed in a copy of
+the core (the planted fault in tests/faults), bench model at tt gave a
+trimmed match of 0.093 %, well inside its 0.5 %, while the model missed the
+whole circuit by 2.72 % at some codes (``signoff sim`` on the patched copy
+at commit 308e57a). Both searches still land within a code step of 0.700 V,
+the model's on its smooth logarithmic law and the circuit's on its scrambled
+one, so the trimmed outputs agree whatever the core's weighting. Bench model
+now also prints the largest difference over the 64 codes at 0, 27 and 70 C,
+and the project row model_sweep holds it to 0.5 %. The sign-off run at
+a8e3679 caught the fault there at every corner (2.66 to 2.81 %).

@@ -42,11 +42,13 @@ is open.
 ## Results
 
 The figures below come from `make signoff` (`signoff run` on both
-configurations) on 2026-12-25, at commit c9ca83e. The core is simulated on its extracted layout
-(capacitance only); the bias, buffer, comparator and test_mux are schematics
-with estimated wire loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.6 V,
-0 C, passives high) and fast (ff, 2.0 V, 70 C, passives low). No figure
-comes from a model yet.
+configurations) on 2026-12-25, at commit a8e3679, which ended SIGNOFF PASS on
+both. The core is simulated on its extracted layout (capacitance only); the
+bias, buffer, comparator and test_mux are schematics with estimated wire
+loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, passives high)
+and fast (ff, 2.0 V, 70 C, passives low). The model rows compare the
+real-number model with the whole circuit, and the logic rows come from
+Icarus and the OpenROAD flow. doc/datasheet.rst gives every corner.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -59,7 +61,14 @@ comes from a model yet.
 | Supply rejection at 100 kHz at vfilt | at least 30 dB | 53.0 dB | 53.0 dB (tt) | met |
 | Buffer phase margin into 10 pF, mux off and on, 0 and 200 nA load | at least 45 deg | 57.1 deg | 56.2 deg (fast) | met |
 | Settling to 1% after a 100 us supply ramp | at most 2 ms | 0.10 ms | 0.99 ms (slow) | met |
+| Model's trimmed vref against the whole circuit | at most 0.5 % | 0.023 % | 0.177 % (fast) | met |
+| Logic bench around the model, failures | 0 | 0 of 240 checks | tt only | met |
+| Outputs unknown after reset in Icarus | 0 | 0 | tt only | met |
+| Worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 124896 ns | | met |
+| Worst hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.121 ns | | met |
+| Violations after detailed routing | 0 | 0 | | met |
 | Supply rejection at vfilt, core alone (wander_volt_core) | at least 30 dB | 66.9 dB | 66.9 dB (tt) | met; DRC clean, LVS match |
+| Model against the whole circuit at every code, 0, 27 and 70 C (project row) | at most 0.5 % | 0.094 % | 0.151 % (fast) | met |
 | Filter's own attenuation at 100 kHz (project row) | at least 20 dB | 34.4 dB | 30.9 dB (fast) | met |
 | vfilt less vcore at DC, leakage at 70 C (project row) | at most 0.5 mV | 0.09 mV | 0.17 mV (slow) | met |
 | Move of that offset between gmin 1e-15 and 1e-16 S (project row) | at most 50 uV | 22 uV | 39 uV (slow) | met |
@@ -74,13 +83,11 @@ comes from a model yet.
 | Supply current at every corner (stretch aim) | at most 1 uA | 0.166 uA | 1.99 uA (fast) | missed (stretch) |
 | vref noise 0.1 to 10 Hz, estimate from .noise (stretch) | at most 20 uV rms | | 19.3 uV rms (tt) | met (stretch) |
 | vref noise 10 Hz to 100 kHz, estimate from .noise (stretch) | at most 150 uV rms | | 195 uV rms (tt) | missed (stretch) |
-| Model against transistors | at most 0.5 % | | | not built |
-| Logic bench and reset test | | | | not built |
 
-The rows of the trim logic's layout came later, from bench flow (`make
-flow`, and `signoff sim signoff/wander_volt.toml flow --corner tt`, see Use):
-worst setup slack 124896 ns and hold slack 0.121 ns over the slow and fast
-corners, and no violation left after detailed routing, all met.
+The same run caught every planted fault: the filter's MIM returned to vdd
+(by the supply rejection), the trim switches of bits 3 and 4 crossed (by the
+model's match at every code), the search's decision inverted on bit 3 (by the
+logic bench), and a native unit on the wrong trim bus (by LVS of the core).
 
 signoff/pending lists every row, cell and fault that is not met or not built
 yet, with its reason, and CI prints it. The crossings of process, supply and
@@ -127,6 +134,26 @@ and the fast one ff at 1.95 V and 100 C, the kit's libraries nearest the
 specification's corners. signoff runs the same script as bench flow, and a
 run takes about a minute and a half.
 
+The real-number model (model/wander_volt.sv) holds the trim logic itself and
+models the core as vcore = a(T) + b(T) ln(5 + code), the filter by its time
+constant, the buffer as a follower with its offset and sourcing limit, the
+test mux and the comparator with its offset. Bench model fits it at a corner
+from runs of the core, the buffer and the comparator, runs the search on it
+in Icarus and compares it with the whole circuit on transistors:
+
+    signoff sim signoff/wander_volt.toml model --corner tt
+
+The self-checking bench of the trim logic around the model, and the reset
+test, both in Icarus (bench logic):
+
+    make logic
+
+`make model-sweep` fits the model at tt, slow and fast, trims it at each
+corner and on 1,000 samples drawn with the spreads of the process and
+mismatch runs (model/spreads.csv, written by `make model-spreads` from the
+sample folders of `make crossings` and `make mismatch`), and writes
+doc/model_sweep.rst. It takes JOBS=N like the crossings below.
+
 `make signoff` runs every configuration in signoff/ whole, as CI does.
 
 The datasheet plots (vref against temperature and against code, supply
@@ -136,9 +163,7 @@ write in a sign-off run folder. matplotlib is installed into .venv first:
     make plots RUN=build/signoff/wander_volt
 
 The PNGs are committed beside their scripts. Those in doc/ now were drawn
-from `signoff sim signoff/wander_volt.toml tc psr startup --corner
-tt,slow,fast` at e39467c with the psr deck's frequency data added, not from a
-whole sign-off run, and are to be drawn again from the next one.
+from the sign-off run at a8e3679 that the results above come from.
 
 Two longer runs stay outside CI and write doc/crossings.rst, which is
 generated from them:
@@ -161,8 +186,9 @@ crossings (two runs at a time), 7 for the process statistics and 95 for the
 | layout/ | Magic script that draws the core, and the script of its picture |
 | spice/ | hand-written top level with wire loads |
 | rtl/ | trim_sar.sv, trim_shift.sv, trim_logic.sv |
+| model/ | the real-number model, and the spreads that its samples are drawn with |
 | flow/ | ORFS design configuration, SDC and the script that runs the flow and times the result |
-| bench/ | ngspice benches, their fixtures, the tester program for the search, the measurement code, and the crossing and mismatch runs |
+| bench/ | ngspice benches, their fixtures, the tester program for the search, the measurement code, the model's fit and its testbenches, the logic bench, and the crossing and mismatch runs |
 | signoff/ | the signoff configurations (the whole circuit, and the drawn core alone), the locked limits and the pending list |
 | tests/ | pytest and Icarus tests, cases/ for their input files, faults/ for planted bugs |
 | doc/ | design review, design notes, layout notes, the picture of the core, the datasheet plots and their scripts (plots/) |
