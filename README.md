@@ -98,7 +98,7 @@ doc/crossings.rst.
 
 The project needs these tools on the machine: ngspice (with d_cosim and its
 Icarus library), xschem, Magic, Netgen, KLayout, Icarus Verilog 13, Python 3
-with pytest, GNU make, OpenROAD and Yosys with the OpenROAD flow scripts
+with pytest and matplotlib (which make installs into .venv), GNU make, OpenROAD and Yosys with the OpenROAD flow scripts
 under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command that
 judges the benches against the specification's limits. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
