@@ -2,7 +2,8 @@ wander-volt datasheet
 =====================
 
 wander-volt is a trimmed 0.700 V voltage reference for the always-on domain
-of a SKY130 chip. It draws 0.17 uA at typical and needs no bandgap. A native
+of a SKY130 chip. It draws 0.17 uA at typical (see Electrical
+characteristics) and needs no bandgap. A native
 nfet_05v0_nvt with its gate tied to its source feeds a diode-connected
 pfet_01v8_hvt, and the pair sits at its zero-TC point. A 6-bit binary
 trim of the native's width sets the value, a gigaohm pseudo-resistor filter
@@ -300,7 +301,8 @@ Curves
 ------
 
 The curves are drawn by the scripts in doc/plots/ (``make plots``) from the
-files that the benches wrote in the same sign-off run at a8e3679.
+files that the benches wrote in the same sign-off run at a8e3679, with the
+core extracted.
 
 .. figure:: vref_temperature.png
 
@@ -322,9 +324,9 @@ Process, mismatch and yield
 ---------------------------
 
 The kit's process statistics with mismatch (100 samples, 27 C, ``make
-crossings`` at c9ca83e) give a trim yield of 100 of 100, with vref after the
+crossings`` at c9ca83e, core extracted) give a trim yield of 100 of 100, with vref after the
 search at 0.69932 V and a sigma of 0.79 mV. 300 mismatch samples at tt
-(``make mismatch`` at c9ca83e) give 300 of 300 inside the window, from
+(``make mismatch`` at c9ca83e, core extracted) give 300 of 300 inside the window, from
 0.69658 to 0.70129 V, and a largest code step of 0.84 %. The model, fitted at
 tt and drawn 1,000 times with the spread of those process samples (``make
 model-sweep`` at b48d3b6), trims 1,000 of 1,000 into the window, with a worst

@@ -50,7 +50,8 @@ First review
      - The search waits 4 tclk cycles after reset before its first decision.
      - bench ``search`` (rst_n released at the end of the supply ramp);
        Icarus test ``tests/rtl/tb_trim_logic.sv`` (immediate start, reset in
-       the middle of a search)
+       the middle of a search); bench ``logic`` around the model (done on
+       the 10th edge, reset during a decision), row ``logic_bench``
    * - 4
      - The native's body effect cuts the trim gain to about 30 mV per
        e-fold, so the plan's range fell short of its own spread.
@@ -153,7 +154,8 @@ Second review
        samples before each rising tclk edge.
      - bench ``search`` reads the code through sdo and writes it back to
        the trim pins; Icarus test ``tests/rtl/tb_trim_logic.sv`` reads every
-       code back
+       code back; bench ``logic`` reads each search's code on sdo, row
+       ``logic_bench``
 
 Review of the first circuit
 ---------------------------

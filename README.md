@@ -131,8 +131,9 @@ It prints the worst setup and hold slack of the two corners in ns
 router left (`route_violations`), and stops with an error when a step, a
 report or a number is missing. The slow corner is ss at 1.60 V and -40 C
 and the fast one ff at 1.95 V and 100 C, the kit's libraries nearest the
-specification's corners. signoff runs the same script as bench flow, and a
-run takes about a minute and a half.
+specification's corners. signoff runs the same script as bench flow, which
+took 1 minute 18 seconds in `signoff sim signoff/wander_volt.toml flow
+--corner tt` at commit f974308.
 
 The real-number model (model/wander_volt.sv) holds the trim logic itself and
 models the core as vcore = a(T) + b(T) ln(5 + code), the filter by its time
