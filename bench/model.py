@@ -147,21 +147,36 @@ def model_parameters(fit):
     return ", ".join(f".{name}({fit[name]:.9g})" for name in names)
 
 
-def run_model(fit, vdd, target, folder):
+def run_model(fit, folder, name, samples, plusargs):
+    """Compiles bench/model_tb.sv with the fit, runs it on the samples' (a, b, offset) shifts, returns its output."""
     iverilog = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     if iverilog is None or vvp is None:
         raise MeasureError("Icarus Verilog (iverilog, vvp) is not on PATH")
     sources = [os.path.join(ROOT, "model", "wander_volt.sv"), os.path.join(ROOT, "bench", "model_tb.sv")]
-    sources += sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
-                      if name.endswith(".sv"))
-    binary = os.path.join(folder, "model_tb.vvp")
-    run([iverilog, "-g2012", "-Wall", "-s", "model_tb", f"-DMODEL_FIT={model_parameters(fit)}", "-o", binary,
-         *sources], folder, "model_compile.log")
-    text = run([vvp, "-n", binary, f"+vdd={vdd}", f"+target={target}"], folder, "model_run.log")
+    sources += sorted(os.path.join(ROOT, "rtl", file) for file in os.listdir(os.path.join(ROOT, "rtl"))
+                      if file.endswith(".sv"))
+    binary = os.path.join(folder, f"{name}.vvp")
+    sample_file = os.path.join(folder, f"{name}_samples.txt")
+    with open(sample_file, "w") as handle:
+        for row in samples:
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+    compiled = run([iverilog, "-g2012", "-Wall", "-s", "model_tb", f"-DMODEL_FIT={model_parameters(fit)}", "-o", binary,
+                    *sources], folder, f"{name}_compile.log")
+    if compiled.strip():
+        raise MeasureError(f"iverilog warned: see {name}_compile.log")
+    text = run([vvp, "-n", binary, f"+samples={sample_file}", *plusargs], folder, f"{name}.log")
     if re.search(r"(?m)^(FAIL|ERROR|FATAL)", text):
-        raise MeasureError("the model testbench reported a failure (model_run.log)")
-    search = re.search(r"(?m)^search code (\d+) vref (\S+)$", text)
+        raise MeasureError(f"the model testbench reported a failure ({name}.log)")
+    if f"samples {len(samples)}" not in text.splitlines():
+        raise MeasureError(f"the model testbench did not run {len(samples)} samples ({name}.log)")
+    return text
+
+
+def search_and_sweep(fit, vdd, target, folder):
+    """Code and vref of the search on the nominal model, and its normal-mode code sweep at SWEEP_TEMPS."""
+    text = run_model(fit, folder, "model", [[0.0, 0.0, 0.0]], [f"+vdd={vdd}", f"+target={target}", "+sweep"])
+    search = re.search(r"(?m)^sample 0 code (\d+) vref (\S+)$", text)
     if search is None:
         raise MeasureError("the model testbench printed no search result")
     sweep = {}
@@ -221,7 +236,7 @@ def main():
     fit["FILTER_TAU"] = 1 / (2 * math.pi * corner_frequency([row[0] for row in response], [row[1] for row in response]))
 
     # model
-    model_code, model_vref, model_sweep = run_model(fit, vdd, target, folder)
+    model_code, model_vref, model_sweep = search_and_sweep(fit, vdd, target, folder)
     sweep_pct = max(match_pct([model_sweep[(temp, code)] for code in range(CODES)], normal[temp])
                     for temp in SWEEP_TEMPS)
 

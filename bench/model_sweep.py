@@ -5,19 +5,16 @@ import math
 import os
 import random
 import re
-import shutil
-import subprocess
 import sys
 import time
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import CODES, MeasureError  # noqa: E402
-from model import ROOT, model_parameters  # noqa: E402
+from crossings_summary import TARGET, WINDOW, table  # noqa: E402
+from measure import CODES, MeasureError, box_ppm_per_c  # noqa: E402
+from model import ROOT, run_model  # noqa: E402
 
-TARGET = 0.700
-WINDOW = (TARGET * 0.985, TARGET * 1.015)
 CORNERS = ("tt", "slow", "fast")
 TEMPS = list(range(0, 75, 5))
 SEED = 1
@@ -91,32 +88,10 @@ def draw(covariance, count, seed):
 
 # MODEL RUNS
 
-def run_model(fit, vdd, samples, folder, name, table):
-    sources = [os.path.join(ROOT, "model", "wander_volt.sv"), os.path.join(ROOT, "bench", "model_sweep_tb.sv")]
-    sources += sorted(os.path.join(ROOT, "rtl", file) for file in os.listdir(os.path.join(ROOT, "rtl"))
-                      if file.endswith(".sv"))
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise MeasureError(f"{tool} is not on PATH")
-    binary = os.path.join(folder, f"{name}.vvp")
-    sample_file = os.path.join(folder, f"{name}_samples.txt")
-    with open(sample_file, "w") as handle:
-        for row in samples:
-            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
-    compile_run = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_sweep_tb",
-                                  f"-DMODEL_FIT={model_parameters(fit)}", "-o", binary, *sources],
-                                 capture_output=True, text=True)
-    if compile_run.returncode != 0 or compile_run.stderr.strip():
-        raise MeasureError(f"iverilog: {compile_run.stdout}{compile_run.stderr}")
-    command = ["vvp", "-n", binary, f"+vdd={vdd}", f"+target={TARGET}", f"+samples={sample_file}"]
-    if table:
-        command.append("+table")
-    run = subprocess.run(command, capture_output=True, text=True)
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"(?m)^(FATAL|FAIL|ERROR)", run.stdout):
-        raise MeasureError(f"vvp failed on {name}: see {name}.log")
-    text = run.stdout
+def trim_samples(fit, vdd, samples, folder, name, table):
+    """Code, vref at 27 C and vref at every 5 C of each sample, and the nominal model's table if asked."""
+    plusargs = [f"+vdd={vdd}", f"+target={TARGET}"] + (["+table"] if table else [])
+    text = run_model(fit, folder, name, samples, plusargs)
     results = {}
     for index, code, vref in re.findall(r"(?m)^sample (\d+) code (\d+) vref (\S+)$", text):
         results[int(index)] = {"code": int(code), "vref": float(vref), "temps": {}}
@@ -135,8 +110,7 @@ def run_model(fit, vdd, samples, folder, name, table):
 # FIGURES
 
 def box_ppm(values):
-    mean = sum(values) / len(values)
-    return (max(values) - min(values)) / (mean * (TEMPS[-1] - TEMPS[0])) * 1e6
+    return box_ppm_per_c(TEMPS, values)
 
 
 def summary(results):
@@ -150,14 +124,6 @@ def summary(results):
     sigma = math.sqrt(sum((v - mean) ** 2 for v in vrefs) / (len(vrefs) - 1)) if len(vrefs) > 1 else 0.0
     return {"count": len(results), "inside": inside, "worst_27": max(errors_27), "worst_all": max(errors_all),
             "box_max": max(boxes), "saturated": saturated, "mean": mean, "sigma": sigma}
-
-
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
 
 
 def write_record(path, corners, spreads, sampled, commit, seconds, count):
@@ -222,7 +188,7 @@ def main(argv):
         folder = os.path.join(args.fits, "spec", "model", corner)
         fit, figures = read_fit(os.path.join(folder, "command.log"))
         vdd = corner_supplies[corner]
-        results, grid = run_model(fit, vdd, [[0.0, 0.0, 0.0]], args.work, f"nominal_{corner}", True)
+        results, grid = trim_samples(fit, vdd, [[0.0, 0.0, 0.0]], args.work, f"nominal_{corner}", True)
         with open(os.path.join(args.work, f"table_{corner}.csv"), "w") as handle:
             handle.write("code," + ",".join(f"vref_{celsius}c" for celsius in TEMPS) + "\n")
             for code in range(CODES):
@@ -231,7 +197,7 @@ def main(argv):
 
     spreads = read_spreads(args.spreads, "process_and_mismatch")
     samples = draw(spreads["covariance"], args.samples, SEED)
-    results, _ = run_model(corners["tt"][0], 1.8, samples, args.work, "samples_tt", False)
+    results, _ = trim_samples(corners["tt"][0], corner_supplies["tt"], samples, args.work, "samples_tt", False)
     write_record(args.output, corners, spreads, summary(results), args.commit, args.seconds + time.time() - start,
                  args.samples)
 

@@ -13,7 +13,9 @@ fail() {
     exit 1
 }
 
-[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold ORFS"
+# ORFS lies in /opt/orfs/flow on this kind of machine unless FLOW_HOME says otherwise
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME ($FLOW_HOME) does not hold ORFS"
 
 # STOCK FLOW
 # The folder is emptied first, since ORFS would take results of an older run as up to date.
