@@ -73,6 +73,9 @@ def largest_step(vref_by_code):
 
 # SWEEP FIGURES
 
+UPDOWN_LIMIT = 0.5e-3           # vref down and up again: a larger gap means a second operating point
+
+
 def box_ppm_per_c(temperatures, values):
     """Box temperature coefficient about the mean value."""
     if len(values) < 2 or max(temperatures) == min(temperatures):
@@ -89,12 +92,10 @@ def line_pct_per_v(supplies, values):
     return (max(values) - min(values)) / (mean * (max(supplies) - min(supplies))) * 100
 
 
-def settle_time(times, values, tolerance, final=None):
-    """First time after which the value stays within tolerance (a fraction) of its final value."""
+def settle_time(times, values, tolerance, final):
+    """First time after which the value stays within tolerance (a fraction) of final, its DC value."""
     if len(times) < 2:
         raise MeasureError("waveform too short")
-    if final is None:
-        final = values[-1]
     band = abs(final) * tolerance
     settled = None
     for time, value in zip(times, values):
@@ -105,6 +106,46 @@ def settle_time(times, values, tolerance, final=None):
     if settled is None or settled >= times[-1]:
         raise MeasureError("never settled within the run")
     return settled
+
+
+def read_figures(path, names):
+    """Figures that a deck printed as 'name = value' in its log."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split("=")
+            if len(fields) == 2 and fields[0].strip() in names:
+                try:
+                    found[fields[0].strip()] = float(fields[1])
+                except ValueError:
+                    raise MeasureError(f"{path}: not a number: {line.strip()}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def falling_cross(times, values, level, after):
+    """Time of the last fall of values through level (a list as long as times) after the given time."""
+    crossing = None
+    for k in range(1, len(times)):
+        if times[k] <= after:
+            continue
+        before, now = values[k - 1] - level[k - 1], values[k] - level[k]
+        if before > 0 >= now:
+            crossing = times[k - 1] + before / (before - now) * (times[k] - times[k - 1])
+    return crossing
+
+
+def interpolate(times, values, time):
+    for k in range(1, len(times)):
+        if times[k] >= time:
+            span = times[k] - times[k - 1]
+            fraction = (time - times[k - 1]) / span if span > 0 else 1.0
+            return values[k - 1] + fraction * (values[k] - values[k - 1])
+    raise MeasureError(f"no sample at {time:g} s")
 
 
 # BENCH POSTS
@@ -163,25 +204,112 @@ def post_tc(folder, target):
     print(f"tc_box_ppm = {box_ppm_per_c(temperatures, values):.3f}")
 
 
+def good_trip(supplies, good, bad, rising):
+    """Supply at which good crosses bad, the last crossing in the sweep's direction."""
+    trip = None
+    for k in range(1, len(supplies)):
+        before, now = good[k - 1] - bad[k - 1], good[k] - bad[k]
+        if (before < 0 <= now) if rising else (before > 0 >= now):
+            trip = supplies[k - 1] + before / (before - now) * (supplies[k] - supplies[k - 1])
+    if trip is None:
+        raise MeasureError(f"supply good never {'rises' if rising else 'falls'} in the sweep")
+    return trip
+
+
 def post_line(folder, target):
     code, supplies, values = trimmed_sweep(folder, "vref_code.txt", 1, "vref_supply.txt", target)
     print(f"code = {code}")
     print(f"ls_pct_per_v = {line_pct_per_v(supplies, values):.5f}")
 
+    down = read_columns(os.path.join(folder, "good_down.txt"), 4)
+    up = read_columns(os.path.join(folder, "good_up.txt"), 4)
+    fall = good_trip([row[0] for row in down], [row[3] for row in down], [row[4] for row in down], False)
+    rise = good_trip([row[0] for row in up], [row[3] for row in up], [row[4] for row in up], True)
+    vcore_at_fall = interpolate([-row[0] for row in down], [row[2] for row in down], -fall)
+    print(f"good_rise_v = {rise:.4f}")
+    print(f"good_fall_v = {fall:.4f}")
+    print(f"good_fall_margin_v = {fall - vcore_at_fall:.4f}")
+    vref_down = {round(row[0], 4): row[1] for row in down if row[0] >= 1.6 - 1e-6}
+    vref_up = {round(row[0], 4): row[1] for row in up if row[0] >= 1.6 - 1e-6}
+    if not vref_down or sorted(vref_down) != sorted(vref_up):
+        raise MeasureError("the sweeps down and up do not cover the same supplies from 1.6 V")
+    gap = max(abs(vref_down[supply] - vref_up[supply]) for supply in vref_down)
+    print(f"updown_uv = {gap * 1e6:.2f}")
+    if gap > UPDOWN_LIMIT:
+        raise MeasureError(f"vref differs by {gap * 1e3:.3f} mV between the sweeps down and up")
+
 
 def post_startup(folder, tolerance):
     rows = read_columns(os.path.join(folder, "vref_start.txt"), 1)
     times, values = [row[0] for row in rows], [row[1] for row in rows]
+    vref_dc = read_figures(os.path.join(folder, "run.log"), ["vref_dc_v"])["vref_dc_v"]
     tail = [value for time, value in zip(times, values) if time >= times[-1] * 0.9]
-    if max(tail) - min(tail) > abs(values[-1]) * tolerance / 10:
+    if max(tail) - min(tail) > abs(vref_dc) * tolerance / 10:
         raise MeasureError("vref still moving over the last tenth of the run")
     print(f"vref_final_v = {values[-1]:.6f}")
-    print(f"settle_ms = {settle_time(times, values, tolerance) * 1e3:.4f}")
+    print(f"final_error_pct = {abs(values[-1] - vref_dc) / vref_dc * 100:.4f}")
+    print(f"settle_ms = {settle_time(times, values, tolerance, vref_dc) * 1e3:.4f}")
 
 
-# Windows of bench rearm: (event, start, end) in seconds
-REARM_WINDOWS = [("dip", 5e-3, 11e-3), ("code", 11e-3, 17e-3), ("test_en", 19e-3, 25e-3)]
-BYPASS_OFF_V = 0.35
+# SUPPLY EVENTS
+# Columns of benches ramp and dip: vdd, vref, vcore, vfilt and the bypass gate
+BYPASS_OFF_V = 0.35             # a bypass gate above this conducts
+SETTLE_DELAY = 2e-3             # vref is judged from this long after vdd reaches its final value
+OPEN_MARGIN = 5e-3              # the run must go on at least this long after the bypass opens
+
+
+def post_supply_event(folder, tolerance, name):
+    rows = read_columns(os.path.join(folder, f"{name}.txt"), 5)
+    times = [row[0] for row in rows]
+    vref, vcore, vfilt, bypass = ([row[k] for row in rows] for k in (2, 3, 4, 5))
+    figures = read_figures(os.path.join(folder, "run.log"),
+                           ["vref_dc_v", "switch_vth_v", "supply_final_s", "event_start_s"])
+    vref_dc, final = figures["vref_dc_v"], figures["supply_final_s"]
+
+    if bypass[-1] > BYPASS_OFF_V:
+        raise MeasureError(f"the bypass still conducts at the end of the run ({bypass[-1]:.3f} V)")
+    print(f"bypass_gate_v = {bypass[-1]:.5f}")
+    threshold = [level + figures["switch_vth_v"] for level in vcore]
+    opened = falling_cross(times, bypass, threshold, figures["event_start_s"])
+    if opened is None:
+        # The gate never reached the switches' threshold after the event, so the ladder was left to itself
+        # from the gate's highest point on. That is where the error is taken.
+        after = [(gate - level, -time) for gate, level, time in zip(bypass, threshold, times)
+                 if time > figures["event_start_s"]]
+        if not after:
+            raise MeasureError("no samples after the event")
+        opened = -max(after)[1]
+        print(f"{name}: the bypass gate never reached the switches' threshold after the event")
+    if times[-1] - opened < OPEN_MARGIN:
+        raise MeasureError(f"the run ends {(times[-1] - opened) * 1e3:.2f} ms after the bypass opened")
+    error = interpolate(times, vfilt, opened) - interpolate(times, vcore, opened)
+    print(f"open_ms = {opened * 1e3:.4f}")
+    print(f"open_error_mv = {abs(error) * 1e3:.4f}")
+
+    start = final + SETTLE_DELAY
+    if times[-1] <= start:
+        raise MeasureError("the run ends before vref is judged")
+    tail = [abs(value - vref_dc) for time, value in zip(times, vref) if time >= start]
+    print(f"tail_error_pct = {max(tail) / vref_dc * 100:.4f}")
+    span = [(time, value) for time, value in zip(times, vref) if time >= final]
+    try:
+        settled = settle_time([time for time, _ in span], [value for _, value in span], tolerance, vref_dc)
+        print(f"settle_ms = {(settled - final) * 1e3:.4f}")
+    except MeasureError:
+        print(f"{name}: vref never stays within {tolerance * 100:g}% of its DC value")
+
+
+def post_ramp(folder, tolerance):
+    post_supply_event(folder, tolerance, "ramp")
+
+
+def post_dip(folder, tolerance):
+    post_supply_event(folder, tolerance, "dip")
+
+
+# Windows of bench rearm: (event, start, end, DC value that vref settles to) in seconds
+REARM_WINDOWS = [("dip", 5e-3, 11e-3, "vref_dc_code0_v"), ("code", 11e-3, 17e-3, "vref_dc_code13_v"),
+                 ("test_en", 19e-3, 25e-3, None)]
 
 
 def window(times, values, start, end):
@@ -194,7 +322,8 @@ def window(times, values, start, end):
 def post_rearm(folder, tolerance):
     rows = read_columns(os.path.join(folder, "rearm.txt"), 2)
     times, vref, bypass = [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
-    for event, start, end in REARM_WINDOWS:
+    dc = read_figures(os.path.join(folder, "run.log"), ["vref_dc_code0_v", "vref_dc_code13_v"])
+    for event, start, end, final in REARM_WINDOWS:
         _, gate = window(times, bypass, start, end)
         if max(gate) < float(os.environ["SIGNOFF_VDD"]) / 2:
             raise MeasureError(f"{event}: the bypass did not close")
@@ -205,19 +334,19 @@ def post_rearm(folder, tolerance):
         tail = [value for time, value in zip(span, values) if time >= end - (end - start) / 10]
         if max(tail) - min(tail) > abs(values[-1]) * tolerance / 10:
             raise MeasureError(f"{event}: vref still moving at the end of its window")
-        if event == "test_en":
+        if final is None:
             _, before = window(times, vref, start - 0.1e-3, start)
             step = values[-1] - sum(before) / len(before)
             print(f"test_en_step_mv = {abs(step) * 1e3:.4f}")
         else:
-            settled = settle_time(span, values, tolerance)
+            settled = settle_time(span, values, tolerance, dc[final])
             print(f"{event}_settle_ms = {(settled - start) * 1e3:.4f}")
 
 
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     posts = {"trim_dc": post_trim_dc, "tc": post_tc, "line": post_line, "startup": post_startup,
-             "rearm": post_rearm}
+             "rearm": post_rearm, "ramp": post_ramp, "dip": post_dip}
     if len(argv) != 3 or argv[1] not in posts:
         print(f"usage: measure.py {'|'.join(posts)} VALUE", file=sys.stderr)
         return 2

@@ -1,4 +1,4 @@
-* psr_core: supply rejection from vdd to vfilt at 100 kHz, core alone
+* psr_core: supply rejection from vdd to vfilt at 100 kHz, the drawn core loaded by the buffer
 
 .include $ROOT/bench/fixtures.spice
 
@@ -10,14 +10,28 @@ xcode sel code0 code1 code2 code3 code4 code5 vdd code_driver
 xtest_en test_en_level test_en digital_pin
 xdut vdd 0 code0 code1 code2 code3 code4 code5 test_en vcore vfilt core
 
-* Buffer input in place of the buffer cell, which this configuration does not hold:
-* cgg of the buffer's input device XM3 (pfet_01v8_lvt, W 20, L 1), 48 fF, from an
-* operating point of that device alone at tt with its source 0.45 V above its gate.
-* The follower bootstraps most of it, so the real load on vfilt is smaller.
-cbuffer vfilt 0 48f
+* LOAD ON VFILT
+* This configuration holds the core alone, so the buffer and its bias are included here as their schematic
+* netlists. The buffer's input device couples vfilt to its tail, which follows vdd, so a capacitor to ground
+* in its place would read too well.
+.include $ROOT/build/spice/buffer.spice
+.include $ROOT/build/spice/bias.spice
+xbias vdd 0 test_en pbias_ota pbias_cmp bias
+xbuffer vdd 0 vfilt vref vref pbias_ota buffer
+cw_vref vref 0 40f
+cw_ota pbias_ota 0 10f
+cw_cmpbias pbias_cmp 0 10f
+cload vref 0 10p
 
 .control
 set num_threads=1
+op
+let bypass_gate_v = v(xdut.bypass)
+echo "bypass_gate_v = $&bypass_gate_v"
+if bypass_gate_v gt 0.35
+  echo "psr_core: the filter bypass conducts at the operating point"
+  quit 1
+end
 ac dec 20 1k 1meg
 meas ac gain_filt find vdb(vfilt) at=100k
 meas ac gain_core find vdb(vcore) at=100k

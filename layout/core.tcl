@@ -57,10 +57,10 @@ set spine_pitch 1.2
 set spine_order {vfilt vmid vss vcore vdd}
 foreach stem {dtrim code} { for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order $stem$bit } }
 for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order code${bit}_n }
-lappend spine_order test_en test_en_n timer bypass mirror mirror_low gate_mid gate_low sense bypass_n
+lappend spine_order test_en test_en_n timer bypass mirror gate_mid gate_low sense bypass_n detect good bad
 for {set step 1} {$step < 12} {incr step} { lappend spine_order limit$step }
 for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order kick${bit}r kick${bit}f }
-lappend spine_order kick_test
+lappend spine_order kick_test kick_supply
 array set spine_span {}
 proc spine {net} {
     global spine_x0 spine_pitch spine_order
@@ -260,15 +260,15 @@ set inverted {code0_n code1_n code2_n code3_n code4_n code5_n}
 set dtrims {dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5}
 set kicks {}
 for {set bit 0} {$bit < 6} {incr bit} { lappend kicks kick${bit}r kick${bit}f }
-lappend kicks kick_test
+lappend kicks kick_test kick_supply
 
-# TRIM SWITCHES, BYPASS GATE AND TIMER, PMOS
+# TRIM SWITCHES, BYPASS GATE AND KEEPER, PMOS
 # Per bit an inverter code_b -> code_b_n and a pfet_01v8_hvt switch from vdd
 # to the bit's drain bus; then the test_en inverter, the pull-ups of the
-# bypass gate, the timer's mirror and its keeper.
-set bottom [channel ptop -12 [concat $codes $inverted test_en test_en_n timer mirror bypass]]
+# bypass gate, the timer's keeper and the bypass gate's inverter.
+set bottom [channel ptop -12 [concat $codes $inverted test_en test_en_n timer bypass good]]
 set prow [expr {$bottom - 2.0}]
-set bottom [channel pbot [expr {$prow - 2.8}] [concat vdd $inverted test_en_n $dtrims bypass mirror timer bypass_n]]
+set bottom [channel pbot [expr {$prow - 2.8}] [concat vdd $inverted test_en_n $dtrims bypass timer bypass_n]]
 for {set bit 0} {$bit <= 6} {incr bit} {
     set x [expr {$bit * 5.0}]
     if {$bit < 6} {
@@ -283,20 +283,16 @@ for {set bit 0} {$bit <= 6} {incr bit} {
 }
 mos gate_p1 sky130_fd_pr__pfet_01v8_hvt 35.0 $prow 0.42 2 ptop timer vdd bypass pbot
 mos gate_p2 sky130_fd_pr__pfet_01v8 39.0 $prow 0.42 0.5 ptop test_en_n vdd bypass pbot
-mos mirror_p sky130_fd_pr__pfet_01v8 43.0 $prow 0.42 1 ptop mirror vdd mirror pbot
-mos keeper sky130_fd_pr__pfet_01v8_hvt 56.0 $prow 0.55 8 ptop bypass vdd timer pbot
-# the timer's mirror output: eight fingers as narrow as the diode, the first beside it
-foreach {finger x} {1 47.0 2 63.0 3 66.0 4 69.0 5 72.0 6 75.0 7 78.0 8 81.0} {
-    mos timer_p$finger sky130_fd_pr__pfet_01v8 $x $prow 0.42 1 ptop mirror vdd timer pbot
-}
-mos bypass_inv_p sky130_fd_pr__pfet_01v8 84.0 $prow 0.42 1 ptop bypass vdd bypass_n pbot
-rect nwell -3.0 [expr {$prow - 2.6}] 86.0 [expr {$prow + 1.6}]
-tap nsubdiff nsubdiffcont -2.5 85.5 [expr {$prow - 1.9}] pbot vdd
+mos gate_p5 sky130_fd_pr__pfet_01v8 42.0 $prow 0.42 0.5 ptop good vdd bypass pbot
+mos keeper sky130_fd_pr__pfet_01v8_hvt 49.0 $prow 0.55 8 ptop bypass vdd timer pbot
+mos bypass_inv_p sky130_fd_pr__pfet_01v8 56.0 $prow 0.42 1 ptop bypass vdd bypass_n pbot
+rect nwell -3.0 [expr {$prow - 2.6}] 59.0 [expr {$prow + 1.6}]
+tap nsubdiff nsubdiffcont -2.5 58.5 [expr {$prow - 1.9}] pbot vdd
 
-# TRIM INVERTERS, BYPASS GATE, RE-ARM AND MIRROR, NMOS
-set bottom [channel ntop [expr {$bottom - 1.0}] [concat $codes test_en test_en_n timer bypass $kicks sense bypass_n]]
+# TRIM INVERTERS, BYPASS GATE AND RE-ARM, NMOS
+set bottom [channel ntop [expr {$bottom - 1.0}] [concat $codes test_en test_en_n timer bypass $kicks bypass_n]]
 set nrow [expr {$bottom - 2.0}]
-set bottom [channel nbot [expr {$nrow - 2.8}] [concat vss $inverted test_en_n timer bypass gate_mid gate_low mirror mirror_low sense bypass_n]]
+set bottom [channel nbot [expr {$nrow - 2.8}] [concat vss $inverted test_en_n timer bypass gate_mid gate_low bypass_n]]
 for {set bit 0} {$bit <= 6} {incr bit} {
     set x [expr {$bit * 5.0}]
     set in [expr {$bit < 6 ? "code$bit" : "test_en"}]
@@ -309,19 +305,44 @@ foreach kick $kicks {
     mos rearm_$kick sky130_fd_pr__nfet_01v8_lvt $x $nrow 0.42 1 ntop $kick vss timer nbot
     set x [expr {$x + 3.0}]
 }
-mos mirror_n sky130_fd_pr__nfet_01v8 $x $nrow 0.42 0.5 ntop bypass mirror_low mirror nbot
-# the load copy's diode and its 1:1 output, the inverter and the end of the
-# bypass fall
-foreach {name l gate source drain} {
-    mirror_out 1 sense vss mirror_low
-    sense_diode 1 sense vss sense
-    fall_end 0.5 bypass_n vss gate_low
-    bypass_inv_n 1 bypass vss bypass_n
-} {
-    set x [expr {$x + 3.0}]
-    mos $name sky130_fd_pr__nfet_01v8 $x $nrow 0.42 $l ntop $gate $source $drain nbot
-}
+mos fall_end sky130_fd_pr__nfet_01v8 $x $nrow 0.42 0.5 ntop bypass_n vss gate_low nbot
+set x [expr {$x + 3.0}]
+mos bypass_inv_n sky130_fd_pr__nfet_01v8 $x $nrow 0.42 1 ntop bypass vss bypass_n nbot
 tap psubdiff psubdiffcont -2.5 [expr {$x + 1.5}] [expr {$nrow - 1.9}] nbot vss
+
+# TIMER MIRROR AND SUPPLY GOOD, PMOS
+# The mirror's diode, the timer's eight fingers and the detector's two, all
+# of one size, then the detector's comparator and inverter.
+set bottom [channel mtop [expr {$bottom - 1.0}] {mirror detect good}]
+set mrow [expr {$bottom - 2.4}]
+set bottom [channel mbot [expr {$mrow - 3.0}] {vdd mirror timer detect good bad}]
+set x 3.0
+foreach {name drain} {mirror_p mirror timer_p1 timer timer_p2 timer timer_p3 timer timer_p4 timer timer_p5 timer
+        timer_p6 timer timer_p7 timer timer_p8 timer detect_p1 detect detect_p2 detect} {
+    mos $name sky130_fd_pr__pfet_01v8 $x $mrow 1.68 4 mtop mirror vdd $drain mbot
+    set x [expr {$x + 6.0}]
+}
+set x [expr {$x - 0.5}]
+mos good_p sky130_fd_pr__pfet_01v8_lvt $x $mrow 0.42 2 mtop detect vdd good mbot
+set x [expr {$x + 4.0}]
+mos bad_p sky130_fd_pr__pfet_01v8 $x $mrow 0.42 0.5 mtop good vdd bad mbot
+rect nwell -3.0 [expr {$mrow - 2.6}] [expr {$x + 3.0}] [expr {$mrow + 1.8}]
+tap nsubdiff nsubdiffcont -2.5 [expr {$x + 2.5}] [expr {$mrow - 1.9}] mbot vdd
+
+# TIMER MIRROR AND SUPPLY GOOD, NMOS
+# The load copy's diode, its 1:1 output into the pfet diode, and the
+# detector's sink and inverter.
+set bottom [channel qtop [expr {$bottom - 1.0}] {sense good}]
+set qrow [expr {$bottom - 2.4}]
+set bottom [channel qbot [expr {$qrow - 3.0}] {vss sense mirror good bad}]
+set x 3.0
+foreach {name drain} {sense_diode sense mirror_out mirror good_n1 good good_n2 good} {
+    mos $name sky130_fd_pr__nfet_01v8 $x $qrow 1.68 4 qtop sense vss $drain qbot
+    set x [expr {$x + 6.0}]
+}
+set x [expr {$x - 1.5}]
+mos bad_n sky130_fd_pr__nfet_01v8 $x $qrow 0.42 0.5 qtop good vss bad qbot
+tap psubdiff psubdiffcont -2.5 [expr {$x + 1.5}] [expr {$qrow - 1.9}] qbot vss
 
 # LIMITER
 # Twelve 10 um nfets in series from gate_low to vss, gates on vcore, in three rows.
@@ -340,10 +361,11 @@ for {set half 0} {$half < 3} {incr half} {
     tap psubdiff psubdiffcont -2.5 [expr {8.0 + 18.0 * 3 + 8.5}] [expr {$lrow - 1.9}] lbot$half vss
 }
 
-# KICK PULL-DOWNS AND DIP DISCHARGE
+# KICK PULL-DOWNS AND TIMER DISCHARGE
 # Native pull-downs clear the kick nodes; a long native from the timer to vdd
-# empties the timer into a supply dip.
-set bottom [channel htop [expr {$bottom - 1.0}] {vss timer}]
+# empties the timer into a supply dip, and a native on bad empties it while
+# the supply is not good.
+set bottom [channel htop [expr {$bottom - 1.0}] {vss timer bad}]
 set hrow [expr {$bottom - 9.5}]
 set bottom [channel hbot [expr {$hrow - 10.5}] [concat vdd timer $kicks vss]]
 set x 10.0
@@ -354,6 +376,8 @@ foreach kick $kicks {
 set x [expr {$x + 2.0}]
 mos dip_native sky130_fd_pr__nfet_05v0_nvt $x $hrow 1 8 htop timer timer vdd hbot
 set x [expr {$x + 8.0}]
+mos empty_native sky130_fd_pr__nfet_05v0_nvt $x $hrow 1 4 htop bad vss timer hbot
+set x [expr {$x + 6.0}]
 foreach side {-9.0 9.0} {
     set y [expr {$hrow + $side}]
     rect mvpsubdiff -2.5 [expr {$y - 0.3}] [expr {$x - 2.0}] [expr {$y + 0.3}]
@@ -364,6 +388,43 @@ foreach side {-9.0 9.0} { mcon -2.2 [expr {$hrow + $side}] }
 set ytrack [attach hbot vss -2.2]
 vwire metal1 -2.2 [expr {$hrow + 9.0}] $ytrack 0.34
 drop -2.2 $ytrack
+
+# REPLICA STACK
+# 64 bypass switches in series on one diffusion strip, drain end on detect,
+# source end on vcore, gates on a poly bar tied to vdd. The strip has no
+# contacts between gates, so each gap is one internal node.
+set replica_n 64
+set bottom [channel rtop [expr {$bottom - 1.0}] {vdd}]
+set rrow [expr {$bottom - 2.4}]
+set bottom [channel rbot [expr {$rrow - 2.0}] {detect vcore vss}]
+set rx 10.0
+set gate_pitch 0.36
+set rend [expr {$rx + 1.0 + ($replica_n - 1) * $gate_pitch + 0.15}]
+rect ndiffusion $rx [expr {$rrow - 0.21}] $rend [expr {$rrow + 0.21}]
+for {set step 0} {$step < $replica_n} {incr step} {
+    set gx [expr {$rx + 0.5 + $step * $gate_pitch}]
+    rect nfetlvt $gx [expr {$rrow - 0.21}] [expr {$gx + 0.15}] [expr {$rrow + 0.21}]
+    rect poly $gx [expr {$rrow + 0.21}] [expr {$gx + 0.15}] [expr {$rrow + 0.45}]
+    rect poly $gx [expr {$rrow - 0.21}] [expr {$gx + 0.15}] [expr {$rrow - 0.36}]
+}
+# gate bar, contacted at its left end
+set bar_left [expr {$rx + 0.5}]
+set bar_right [expr {$rend - 0.5}]
+rect poly $bar_left [expr {$rrow + 0.45}] $bar_right [expr {$rrow + 0.9}]
+set px [expr {$bar_left + 0.3}]
+set py [expr {$rrow + 0.675}]
+pad pcontact $px $py 0.085
+pad locali $px $py 0.17
+mcon $px $py
+gate_up $px [expr {$rrow + 0.3}] rtop vdd
+# ends: drain on detect at the left, source on vcore at the right
+foreach {ex net} [list [expr {$rx + 0.25}] detect [expr {$rend - 0.25}] vcore] {
+    pad ndcontact $ex $rrow 0.085
+    pad locali $ex $rrow 0.17
+    mcon $ex $rrow
+    strip_down $ex $rrow rbot $net
+}
+tap psubdiff psubdiffcont [expr {$rx - 1.0}] [expr {$rend + 1.0}] [expr {$rrow - 1.3}] rbot vss
 
 # FILTER
 # Two pseudo-resistor sections above the array, each in its own n-well tied
@@ -424,12 +485,14 @@ set kick_w 8.0
 foreach kick $kicks {
     if {$kick eq "kick_test"} {
         set source test_en_n
+    } elseif {$kick eq "kick_supply"} {
+        set source vdd
     } else {
         set bit [string index $kick 4]
         set source [expr {[string index $kick 5] eq "r" ? "code$bit" : "code${bit}_n"}]
     }
     set y [expr {$y + $kick_w / 2.0 + 0.2}]
-    mim cap_$kick [expr {$spine_x0 - 3.0 - $kick_w / 2.0}] $y $kick_w $kick_w $source $kick
+    mim cap_$kick [expr {$spine_x0 - 3.0 - $kick_w / 2.0}] $y $kick_w $kick_w $kick $source
     set y [expr {$y + $kick_w / 2.0 + 3.6}]
 }
 

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 // The fitted parameters default to bench model's fit at tt, with the core extracted.
-// BYPASS_TAU, BYPASS_HOLD and VDD_MIN are estimates, not fitted.
+// BYPASS_TAU, BYPASS_HOLD, GOOD_HEADROOM and VDD_MIN are estimates, not fitted.
 module wander_volt #(
     // CORE: vcore = a(T) + b(T) ln(5 + code), with dT = T - 27 C
     parameter real A0           = 0.60852,     // V
@@ -15,7 +15,8 @@ module wander_volt #(
     // FILTER
     parameter real FILTER_TAU   = 1.29e-3,     // s, bypass open
     parameter real BYPASS_TAU   = 2e-6,        // s, bypass closed
-    parameter real BYPASS_HOLD  = 300e-6,      // s, timer after power-up or a code edge
+    parameter real BYPASS_HOLD  = 300e-6,      // s, timer after the supply turns good or a code edge
+    parameter real GOOD_HEADROOM = 0.66,       // V, vdd above vcore at which the supply turns good
 
     // BUFFER: vref = vfilt + vos(T), vos = O0 + O1 dT + O2 dT^2
     parameter real O0           = 3.1203e-4,   // V
@@ -55,6 +56,7 @@ module wander_volt #(
     logic [5:0] code;
     logic       cmp;
     logic       powered;
+    logic       good;
     real        vcore, vfilt, vout, sig;
     real        hold_until;
 
@@ -89,13 +91,15 @@ module wander_volt #(
     );
 
     // BYPASS TIMER
-    // Any code edge, power-up or the end of test mode restarts the timer, as the
-    // kicks on the core's timer node do.
+    // The timer counts only while the supply is good, when the bypass switches on vcore are
+    // well on. It is held empty below that, and any code edge or the end of test mode restarts
+    // it, as the kicks on the core's timer node do.
     assign powered = vdd >= VDD_MIN;
+    assign good = powered && vdd >= core_voltage(code, temp) + GOOD_HEADROOM;
 
     initial hold_until = 0.0;
 
-    always @(code or posedge powered or negedge test_en)
+    always @(code or posedge good or negedge test_en)
         hold_until = $realtime * 1e-9 + BYPASS_HOLD;
 
     // ANALOG STATE
@@ -117,7 +121,7 @@ module wander_volt #(
             end else begin
                 vcore = core_voltage(code, temp);
                 vfilt = settle(vfilt, vcore,
-                               (test_en === 1'b1 || $realtime * 1e-9 < hold_until) ? BYPASS_TAU : FILTER_TAU);
+                               (test_en === 1'b1 || !good || $realtime * 1e-9 < hold_until) ? BYPASS_TAU : FILTER_TAU);
                 vout  = settle(vout, vfilt + buffer_offset(temp), BUFFER_TAU);
             end
 

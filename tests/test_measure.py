@@ -134,7 +134,15 @@ def test_settle_time_exponential():
 def test_settle_time_overshoot():
     times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
     values = [0.0, 0.703, 0.72, 0.7005, 0.7, 0.7]
-    assert measure.settle_time(times, values, 0.01) == 3.0
+    assert measure.settle_time(times, values, 0.01, final=0.7) == 3.0
+
+
+def test_settle_time_against_dc_not_last_sample():
+    # a waveform stranded at 0.257 V has settled on its own last sample, never on its DC value of 0.7 V
+    times = [k * 1e-4 for k in range(100)]
+    values = [0.257] * 100
+    with pytest.raises(MeasureError):
+        measure.settle_time(times, values, 0.01, final=0.7)
 
 
 def test_settle_time_never():
@@ -203,34 +211,102 @@ def test_post_tc(tmp_path, monkeypatch, capsys):
     assert figure == pytest.approx(0.0007 * 48 / 49 / 0.6994 / 70 * 1e6, rel=0.01)
 
 
-def test_post_line(tmp_path, monkeypatch, capsys):
+def good_sweeps(folder, fall=1.36, rise=1.36, vcore=0.70, gap=0.0):
+    """Sweeps of bench line down from 2.0 V and up again, with good crossing bad at the given trips."""
+    down, up = [], []
+    for k in range(121):
+        supply = round(2.0 - 0.01 * k, 4)
+        good = supply if supply > fall else 0.0
+        down.append([supply, 0.7, vcore, good, supply - good])
+    for k in range(121):
+        supply = round(0.8 + 0.01 * k, 4)
+        good = supply if supply > rise else 0.0
+        up.append([supply, 0.7 + gap, vcore, good, supply - good])
+    write_pairs(os.path.join(folder, "good_down.txt"), down)
+    write_pairs(os.path.join(folder, "good_up.txt"), up)
+
+
+def line_files(folder):
     codes = linear_codes()
-    write_pairs(tmp_path / "vref_code.txt", [[code, value] for code, value in enumerate(codes)])
+    write_pairs(os.path.join(folder, "vref_code.txt"), [[code, value] for code, value in enumerate(codes)])
     rows = []
     for code, value in enumerate(codes):
         for supply in [1.6, 1.7, 1.8, 1.9, 2.0]:
             rows.append([supply, value + 0.0035 * (supply - 1.8) * (1 if code == 30 else 2), code])
-    write_pairs(tmp_path / "vref_supply.txt", rows)
+    write_pairs(os.path.join(folder, "vref_supply.txt"), rows)
+
+
+def test_post_line(tmp_path, monkeypatch, capsys):
+    line_files(str(tmp_path))
+    good_sweeps(str(tmp_path), fall=1.305, rise=1.405)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "line", "0.700"]) == 0
     printed = capsys.readouterr().out
     assert "code = 30" in printed
     assert float(printed.split("ls_pct_per_v = ")[1].split()[0]) == pytest.approx(0.0035 / 0.699 * 100, rel=1e-3)
+    # good steps from 0 to vdd between samples 10 mV apart: the crossing of good and bad is half way
+    assert figure(printed, "good_fall_v") == pytest.approx(1.305, abs=0.003)
+    assert figure(printed, "good_rise_v") == pytest.approx(1.405, abs=0.003)
+    assert figure(printed, "good_fall_margin_v") == pytest.approx(0.605, abs=0.003)
+    assert figure(printed, "updown_uv") == pytest.approx(0.0, abs=0.01)
+
+
+def test_post_line_two_solutions(tmp_path, monkeypatch):
+    line_files(str(tmp_path))
+    good_sweeps(str(tmp_path), gap=0.001)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "line", "0.700"]) == 1
+
+
+def test_post_line_never_good(tmp_path, monkeypatch):
+    line_files(str(tmp_path))
+    good_sweeps(str(tmp_path), rise=2.5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "line", "0.700"]) == 1
+
+
+def test_post_line_missing_sweep(tmp_path, monkeypatch):
+    line_files(str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "line", "0.700"]) == 1
+
+
+def write_log(path, figures):
+    path.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
 
 
 def test_post_startup(tmp_path, monkeypatch, capsys):
     tau = 2e-4
     times = [k * 1e-5 for k in range(601)]
     write_pairs(tmp_path / "vref_start.txt", [[time, 0.7 * (1 - math.exp(-time / tau))] for time in times])
+    write_log(tmp_path / "run.log", {"vref_dc_v": 0.7})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "startup", "0.01"]) == 0
     printed = capsys.readouterr().out
     assert float(printed.split("settle_ms = ")[1].split()[0]) == pytest.approx(tau * math.log(100) * 1e3, rel=0.02)
 
 
+def test_post_startup_stranded(tmp_path, monkeypatch):
+    # still, but 2% under its DC value: never settled
+    times = [k * 1e-5 for k in range(601)]
+    write_pairs(tmp_path / "vref_start.txt", [[time, 0.686] for time in times])
+    write_log(tmp_path / "run.log", {"vref_dc_v": 0.7})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "startup", "0.01"]) == 1
+
+
+def test_post_startup_no_dc_value(tmp_path, monkeypatch):
+    times = [k * 1e-5 for k in range(601)]
+    write_pairs(tmp_path / "vref_start.txt", [[time, 0.7] for time in times])
+    (tmp_path / "run.log").write_text("vref_dc_v = garbled\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "startup", "0.01"]) == 1
+
+
 def test_post_startup_still_moving(tmp_path, monkeypatch):
     times = [k * 1e-5 for k in range(601)]
     write_pairs(tmp_path / "vref_start.txt", [[time, 0.1 + 100 * time] for time in times])
+    write_log(tmp_path / "run.log", {"vref_dc_v": 0.7})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "startup", "0.01"]) == 1
 
@@ -252,7 +328,7 @@ def rearm_rows(tau=2e-4, dip_error=0.1, code_error=-0.05, step=2e-4, bypass_end=
     for k in range(2501):
         time = k * 1e-5
         vref, gate = 0.7, 0.0
-        for event, start, _ in measure.REARM_WINDOWS:
+        for event, start, _, _ in measure.REARM_WINDOWS:
             begun = time >= start + 2e-5
             if event == "dip" and begun and time < 11e-3:
                 vref = 0.7 - dip_error * math.exp(-(time - start) / tau)
@@ -268,8 +344,9 @@ def rearm_rows(tau=2e-4, dip_error=0.1, code_error=-0.05, step=2e-4, bypass_end=
     return rows
 
 
-def run_rearm(tmp_path, monkeypatch, rows):
+def run_rearm(tmp_path, monkeypatch, rows, dc=0.7):
     write_pairs(tmp_path / "rearm.txt", rows)
+    write_log(tmp_path / "run.log", {"vref_dc_code0_v": dc, "vref_dc_code13_v": dc})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     return measure.main(["measure.py", "rearm", "0.01"])
@@ -288,6 +365,11 @@ def test_post_rearm_known(tmp_path, monkeypatch, capsys):
 def test_post_rearm_step_either_sign(tmp_path, monkeypatch, capsys, step):
     assert run_rearm(tmp_path, monkeypatch, rearm_rows(step=step)) == 0
     assert float(capsys.readouterr().out.split("test_en_step_mv = ")[1].split()[0]) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_post_rearm_judged_against_dc(tmp_path, monkeypatch):
+    # the same waveforms settle 2% away from a DC value of 0.714 V
+    assert run_rearm(tmp_path, monkeypatch, rearm_rows(), dc=0.714) == 1
 
 
 def test_post_rearm_bypass_left_on(tmp_path, monkeypatch):
@@ -314,3 +396,92 @@ def test_post_tc_sweep_at_another_code(tmp_path, monkeypatch):
     write_pairs(tmp_path / "vref_temp.txt", [[temperature, 0.7, 31] for temperature in range(0, 71, 10)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "tc", "0.700"]) == 1
+
+
+# SUPPLY EVENTS
+
+def event_rows(error=0.0, open_at=3e-3, stranded=0.0, end=12e-3, bypass_end=0.0, offset=0.0002):
+    """vdd ramped over 1 ms; the bypass gate at vdd until open_at, then falling over 0.1 ms; vfilt follows
+    vcore until the opening and keeps its offset after it; vref settles to 0.7 V plus error."""
+    rows = []
+    for k in range(int(end / 1e-5) + 1):
+        time = k * 1e-5
+        vdd = 1.8 * min(1.0, time / 1e-3)
+        vcore = 0.7 * min(1.0, time / 5e-4)
+        if time < open_at:
+            gate, vfilt = vdd, vcore
+        else:
+            gate, vfilt = max(0.0, vdd * (1 - (time - open_at) / 1e-4)), 0.7 - stranded + offset
+        if time > end - 1e-3:
+            gate = bypass_end
+        vref = min(vfilt, 0.7 * (1 - math.exp(-time / 2e-4))) + error
+        rows.append([time, vdd, vref, vcore, vfilt, gate])
+    return rows
+
+
+def run_event(tmp_path, monkeypatch, rows, name="ramp", start=0.0):
+    write_pairs(tmp_path / f"{name}.txt", rows)
+    write_log(tmp_path / "run.log", {"vref_dc_v": 0.7, "switch_vth_v": 0.5, "supply_final_s": 1e-3,
+                                    "event_start_s": start})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return measure.main(["measure.py", name, "0.01"])
+
+
+def figure(printed, name):
+    return float(printed.split(f"{name} = ")[1].split()[0])
+
+
+def test_post_ramp_known(tmp_path, monkeypatch, capsys):
+    assert run_event(tmp_path, monkeypatch, event_rows(error=0.0035)) == 0
+    printed = capsys.readouterr().out
+    # vref ends 3.5 mV over 0.7 V: 0.5 %; the gate falls through vcore + 0.5 V a quarter into its fall
+    assert figure(printed, "tail_error_pct") == pytest.approx(0.5, rel=0.01)
+    assert figure(printed, "open_ms") == pytest.approx(3.0 + 0.1 * (1 - 1.2 / 1.8), rel=0.01)
+    assert figure(printed, "open_error_mv") == pytest.approx(0.2, rel=0.01)
+    assert figure(printed, "bypass_gate_v") == 0.0
+
+
+@pytest.mark.parametrize("offset", [0.0009, -0.0009])
+def test_post_ramp_open_error_either_sign(tmp_path, monkeypatch, capsys, offset):
+    assert run_event(tmp_path, monkeypatch, event_rows(offset=offset)) == 0
+    assert figure(capsys.readouterr().out, "open_error_mv") == pytest.approx(0.9, rel=0.01)
+
+
+def test_post_ramp_stranded_vfilt(tmp_path, monkeypatch, capsys):
+    # a bypass that opens on a vfilt 0.25 V low gives a large figure, not a crash, so that its row fails
+    assert run_event(tmp_path, monkeypatch, event_rows(stranded=0.25)) == 0
+    printed = capsys.readouterr().out
+    assert figure(printed, "tail_error_pct") == pytest.approx(0.25 / 0.7 * 100, rel=0.01)
+    assert "settle_ms" not in printed
+
+
+def test_post_ramp_bypass_left_on(tmp_path, monkeypatch):
+    assert run_event(tmp_path, monkeypatch, event_rows(bypass_end=1.2)) == 1
+
+
+def test_post_ramp_run_too_short(tmp_path, monkeypatch):
+    # the bypass opens 4 ms before the end of the run, short of the 5 ms asked
+    assert run_event(tmp_path, monkeypatch, event_rows(open_at=7e-3)) == 1
+
+
+def test_post_dip_never_rearmed(tmp_path, monkeypatch, capsys):
+    # the only opening is at 3 ms, before a dip at 4 ms, so the gate's highest point after the dip is its
+    # first sample there, where vfilt sits 0.25 V under vcore: a large figure, not a crash
+    assert run_event(tmp_path, monkeypatch, event_rows(stranded=0.25), name="dip", start=4e-3) == 0
+    printed = capsys.readouterr().out
+    assert "never reached the switches' threshold" in printed
+    assert figure(printed, "open_error_mv") == pytest.approx(250 - 0.2, rel=0.01)
+
+
+def test_post_ramp_missing_figure(tmp_path, monkeypatch):
+    write_pairs(tmp_path / "ramp.txt", event_rows())
+    write_log(tmp_path / "run.log", {"vref_dc_v": 0.7, "switch_vth_v": 0.5})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "ramp", "0.01"]) == 1
+
+
+def test_falling_cross_last_of_two():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [1.0, 0.0, 1.0, 0.0, 0.0]
+    assert measure.falling_cross(times, values, [0.5] * 5, after=0.0) == 2.5
+    assert measure.falling_cross(times, values, [0.5] * 5, after=3.0) is None

@@ -19,6 +19,9 @@ TIMER_FINGERS = 8                  # timer current 8/16 of the core current
 KICK_CAP = (8, 8)                   # about 130 fF against about 95 fF of extracted kick wiring
 GATE_CAP = (32, 32)                # about 2 pF: its ramp current holds the gate up against the limiter
 LIMITER_STACK, LIMITER_W, LIMITER_L = 12, 0.42, 10  # loses to the gate capacitor's ramp current at sf and ff, 70 C
+REPLICA_STACK = 64                  # bypass switches in series: 1/66 to 1/92 of one switch's current
+MIRROR_W, MIRROR_L = 1.68, 4        # timer and detector mirrors: long, since the detector's current flows into vcore
+DETECT_FINGERS = 2                  # replica's reference, in load-copy currents
 
 JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
              'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
@@ -116,20 +119,47 @@ text("START-UP TIMER", 1400, 1500, 0.3)
 mos("MT1", "nfet_05v0_nvt", 1400, 1600, "vdd", "timer", "timer", "vss", 1, 8,
     "discharges the timer into vdd in a dip; weak charger")
 mim("CT", 1600, 1600, "timer", "vss", TIMER_CAP)
-mos("MT2", "nfet_01v8", 1800, 1900, "mirror_low", "sense", "vss", "vss", 0.42, 1, "the load copy's current, 1:1")
-mos("MT7", "nfet_01v8", 1600, 1900, "sense", "sense", "vss", "vss", 0.42, 1, "diode under the load copy")
-mos("MT3", "nfet_01v8", 1800, 1750, "mirror", "bypass", "mirror_low", "vss", 0.42, 0.5, "off once tripped")
-mos("MT4", "pfet_01v8", 1800, 1600, "mirror", "mirror", "vdd", "vdd", 0.42, 1)
+mos("MT2", "nfet_01v8", 1800, 1900, "mirror", "sense", "vss", "vss", MIRROR_W, MIRROR_L,
+    "the load copy's current, 1:1")
+mos("MT7", "nfet_01v8", 1600, 1900, "sense", "sense", "vss", "vss", MIRROR_W, MIRROR_L, "diode under the load copy")
+mos("MT4", "pfet_01v8", 1800, 1600, "mirror", "mirror", "vdd", "vdd", MIRROR_W, MIRROR_L)
 for finger in range(TIMER_FINGERS):
     mos(f"MT5{'abcdefgh'[finger]}", "pfet_01v8", 3200 + 200 * finger, 1600, "timer", "mirror", "vdd", "vdd",
-        0.42, 1, "eight fingers as MT4: narrow pfets do not scale with W" if finger == 0 else None)
+        MIRROR_W, MIRROR_L, "eight fingers as MT4: unlike sizes do not scale at nanoamps" if finger == 0 else None)
 mos("MT6", "pfet_01v8_hvt", 2000, 1450, "timer", "bypass", "vdd", "vdd", 0.55, 8, "keeper, on only once tripped")
+
+# SUPPLY GOOD
+# A stack of bypass switches, gates at vdd and source on vcore, takes twice the load copy's current from the
+# mirror. While it can, every switch passes at least 130 times the load copy's current, 16 times the timer's,
+# and fills its ladder node about 8 times faster than the timer fills itself, so good is high. Below that
+# the timer is held empty, and a rising supply edge empties it too, since a fast dip leaves the detector no
+# time. Its current flows into vcore at every supply, which trim takes up.
+text("SUPPLY GOOD", 5200, 1200, 0.3)
+for finger in range(DETECT_FINGERS):
+    mos(f"MQ1{'abcdefgh'[finger]}", "pfet_01v8", 5200 + 200 * finger, 1300, "detect", "mirror", "vdd", "vdd",
+        MIRROR_W, MIRROR_L, "as MT4" if finger == 0 else None)
+replica = ["detect"] + [f"replica{step}" for step in range(1, REPLICA_STACK)] + ["vcore"]
+for step in range(REPLICA_STACK):
+    mos(f"MQR{step}", "nfet_01v8_lvt", 5200 + 200 * (step % 16), 2800 + 250 * (step // 16), replica[step], "vdd",
+        replica[step + 1], "vss", BYPASS_W, BYPASS_L, "replica: a bypass switch, gate at vdd" if step == 0 else None)
+mos("MQ2P", "pfet_01v8_lvt", 6000, 1300, "good", "detect", "vdd", "vdd", 0.42, 2, "lvt: adds no threshold of its own")
+for finger in range(2):
+    mos(f"MQ2N{'ab'[finger]}", "nfet_01v8", 6000 + 100 * finger, 1450, "good", "sense", "vss", "vss",
+        MIRROR_W, MIRROR_L,
+        "twice the load copy's current: beats the lvt's leakage" if finger == 0 else None)
+mos("MQ3P", "pfet_01v8", 6200, 1300, "bad", "good", "vdd", "vdd", LOGIC_W, LOGIC_L)
+mos("MQ3N", "nfet_01v8", 6200, 1450, "bad", "good", "vss", "vss", LOGIC_W, LOGIC_L)
+mos("MQ4", "nfet_05v0_nvt", 6400, 1450, "timer", "bad", "vss", "vss", 1, 4, "native: empties the timer from 0.4 V up")
+mim("CKS", 6600, 1300, "kick_supply", "vdd", KICK_CAP, "rising supply edge")
+mos("MKS", "nfet_01v8_lvt", 6600, 1450, "timer", "kick_supply", "vss", "vss", 0.42, 1)
+mos("MDS", "nfet_05v0_nvt", 6600, 1600, "kick_supply", "vss", "vss", "vss", 1, 4)
 
 # BYPASS GATE
 # bypass = !(timer & !test_en), falling through the limiter so that only overlap charge reaches vfilt.
 text("BYPASS GATE", 2200, 1500, 0.3)
 mos("MG1P", "pfet_01v8_hvt", 2200, 1600, "bypass", "timer", "vdd", "vdd", 0.42, 2, "hvt: trips with the timer an hvt threshold below vdd")
 mos("MG2P", "pfet_01v8", 2400, 1600, "bypass", "test_en_n", "vdd", "vdd", 0.42, 0.5)
+mos("MG5P", "pfet_01v8", 2400, 1450, "bypass", "good", "vdd", "vdd", 0.42, 0.5, "holds the bypass while the supply is bad")
 mos("MG1N", "nfet_01v8", 2200, 1800, "bypass", "timer", "gate_mid", "vss", 0.42, 1)
 mos("MG2N", "nfet_01v8", 2200, 1950, "gate_mid", "test_en_n", "gate_low", "vss", 0.42, 1)
 # Gate at vcore: the limiter is off until the core is up.
@@ -156,7 +186,7 @@ for bit in range(TRIM_BITS):
         x, kick = 200 * bit, f"kick{bit}{edge}"
         y = 1600 + 350 * column
         first = bit == 0 and column == 0
-        mim(f"CK{bit}{edge.upper()}", x, y, source, kick, KICK_CAP, "edge coupling" if first else None)
+        mim(f"CK{bit}{edge.upper()}", x, y, kick, source, KICK_CAP, "edge coupling" if first else None)
         mos(f"MK{bit}{edge.upper()}", "nfet_01v8_lvt", x, y + 120, "timer", kick, "vss", "vss", 0.42, 1,
             "lvt: on with a kick of under 1 V" if first else None)
         mos(f"MD{bit}{edge.upper()}", "nfet_05v0_nvt", x, y + 240, kick, "vss", "vss", "vss", 1, 4,
@@ -164,7 +194,7 @@ for bit in range(TRIM_BITS):
 
 # The end of test mode re-arms the timer too, so the limiter's first current kicks vcore while the bypass still
 # holds, and the bypass then opens only after vcore has recovered.
-mim("CKE", 1400, 2300, "test_en_n", "kick_test", KICK_CAP, "end of test mode")
+mim("CKE", 1400, 2300, "kick_test", "test_en_n", KICK_CAP, "end of test mode")
 mos("MKE", "nfet_01v8_lvt", 1400, 2420, "timer", "kick_test", "vss", "vss", 0.42, 1)
 mos("MDE", "nfet_05v0_nvt", 1400, 2540, "kick_test", "vss", "vss", "vss", 1, 4)
 
