@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Icarus 13 in /usr/local/bin matches ngspice's d_cosim library; /usr/bin has an older one
 export PATH := /usr/local/bin:$(PATH)
 
-.PHONY: all netlists rtl schematics layout search logic flow signoff test pytest matplotlib plots clean crossings mismatch model-sweep model-spreads
+.PHONY: all netlists rtl schematics layout search logic flow signoff test pytest matplotlib plots clean crossings mismatch studies model-sweep model-spreads
 
 all: netlists rtl layout
 
@@ -119,6 +119,29 @@ build/mismatch/seconds: $(BENCH_INPUTS) signoff/wander_volt.toml signoff/wander_
 		> build/mismatch/trim_dc.log 2>&1 || { tail -20 build/mismatch/trim_dc.log; exit 1; }; \
 	git describe --always --dirty > build/mismatch/commit; \
 	echo $$(( $$(date +%s) - start )) > build/mismatch/seconds
+
+# STUDIES
+# Outside CI. The divider of the specified gain-of-two buffer at tt, slow and fast, and the candidates for a
+# second trim at tt, ss, ff, sf and fs, on bench/study/study.toml. The tables are printed and kept in
+# build/studies with the commit and the run times.
+STUDIES := build/studies
+
+studies: all
+	rm -rf $(STUDIES)
+	mkdir -p $(STUDIES)
+	start=$$(date +%s); \
+	signoff sim bench/study/study.toml divider --corner tt,slow,fast -j $(JOBS) --out $(STUDIES)/divider \
+		> $(STUDIES)/divider.log 2>&1 || { tail -20 $(STUDIES)/divider.log; exit 1; }; \
+	echo "divider $$(( $$(date +%s) - start )) s" > $(STUDIES)/seconds; \
+	start=$$(date +%s); \
+	signoff sim bench/study/study.toml trim_codes trim_length trim_flavour --corner tt,ss_room,ff_room,sf_room,fs_room \
+		-j $(JOBS) --out $(STUDIES)/trim > $(STUDIES)/trim.log 2>&1 || { tail -20 $(STUDIES)/trim.log; exit 1; }; \
+	echo "trim $$(( $$(date +%s) - start )) s" >> $(STUDIES)/seconds
+	git describe --always --dirty > $(STUDIES)/trim/commit
+	cp $(STUDIES)/trim/commit $(STUDIES)/commit
+	$(PYTHON) bench/study/divider_table.py $(STUDIES)/divider > $(STUDIES)/divider.txt
+	$(PYTHON) bench/study/trim_solve.py $(STUDIES)/trim > $(STUDIES)/trim.txt
+	cat $(STUDIES)/divider.txt $(STUDIES)/trim.txt $(STUDIES)/seconds
 
 # MODEL SWEEP
 # Outside CI. Bench model fits the model at tt, slow and fast; the model then trims every corner and 1,000
