@@ -83,7 +83,7 @@ foreach celsius 0 27 70
     set floor_names = ( config low )
     foreach floor 1 2
       if $floor eq 2
-        option gmin=1e-17 rshunt=1e17
+        option gmin=1e-16 rshunt=1e17
       end
       if $floor eq 1
         alter @vdrive[pulse] = [ $target_v $target_v 1m 10u 10u 1e8 2e8 ]
