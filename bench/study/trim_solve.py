@@ -228,9 +228,11 @@ def verdict(flow):
 
 
 def cell(flow):
+    """Knob and code, then vref, TC, core current at 27 C and verdict, as one table entry."""
     if flow is None:
-        return "none in window", "", "", ""
-    return f"{flow['knob']} / {flow['code']}", f"{flow['vref']:.4f}", f"{flow['tc']:.1f}", verdict(flow)
+        return "none in window"
+    return (f"{flow['knob']} / {flow['code']}: {flow['vref']:.4f} V, {flow['tc']:.1f} ppm/C, {flow['na']:.1f} nA, "
+            f"{verdict(flow)}")
 
 
 def rst_table(header, rows):
@@ -282,9 +284,7 @@ def solve(folder):
             for shift in MISMATCH:
                 flows = knob_flows(tables[corner], nominal, tt_zero, shift)
                 row = [corner, f"{shift * 1e3:+.0f}"]
-                for flow in ("value only", "one temperature", "two temperatures", "best pair"):
-                    knob_code, vref, tc, result = cell(flows[flow])
-                    row.append(f"{knob_code}: {vref} V, {tc} ppm/C, {result}" if vref else knob_code)
+                row += [cell(flows[flow]) for flow in ("value only", "one temperature", "two temperatures", "best pair")]
                 rows.append(row)
         out += [f"Candidate {name}: {description} (bench trim_{name})", "",
                 f"r of one knob step at code 13, tt: {low:.3f} to {high:.3f}, median {median:.3f}; "
@@ -303,9 +303,7 @@ def solve(folder):
         for shift in MISMATCH:
             flows = gain_flows(reference[corner], tt_code, shift)
             row = [corner, f"{shift * 1e3:+.0f}"]
-            for flow in ("one temperature", "two temperatures"):
-                knob_code, vref, tc, result = cell(flows[flow])
-                row.append(f"{knob_code}: {vref} V, {tc} ppm/C, {result}")
+            row += [cell(flows[flow]) for flow in ("one temperature", "two temperatures")]
             rows.append(row)
     out += [f"Candidate gain: gain of {GAIN_LOW} to {GAIN_HIGH} in {GAIN_STEPS} steps after the core "
             f"(bench trim_codes, gain applied here)", "",
