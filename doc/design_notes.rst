@@ -306,3 +306,556 @@ one, so the trimmed outputs agree whatever the core's weighting. Bench model
 now also prints the largest difference over the 64 codes at 0, 27 and 70 C,
 and the project row model_sweep holds it to 0.5 %. The sign-off run at
 a8e3679 caught the fault there at every corner (2.66 to 2.81 %).
+
+
+Divider of the specified gain-of-two buffer
+-------------------------------------------
+
+The specification asks for a non-inverting buffer of gain two whose
+feedback divider is two identical diode-connected pfet_01v8_hvt, each in
+its own well. We run the core at the target and close the buffer at unity
+gain instead (the design review, findings 1 and 28). The divider was
+simulated on its own to put numbers on that choice.
+
+Bench ``divider`` (bench/study/divider.sp, configuration
+bench/study/study.toml) was run by ``make studies`` at commit ba33ae3 at
+tt, slow and fast; it took 11 s with two runs at a time. The deck sweeps
+0, 27 and 70 C itself at each corner. Every device is on the kit's models
+(schematic level), with the bias and buffer cells on their schematics.
+
+- Each divider device is a pfet_01v8_hvt of the load's geometry (65.5 um by
+  0.4 um, two fingers), body on its own source, with its own junction
+  areas. Its well is drawn as the load's (5 um across, the fingers plus
+  1.2 um at each end), 5 um by 35.2 um (176 um2, 80 um of perimeter), and
+  its junction to the substrate is the kit's n-well diode
+  (sky130_fd_pr__model__parasitic__diode_pd2nw) with that area and
+  perimeter.
+- The top is driven through 1 kohm with the 10 pF load on it. The tap is
+  loaded by the buffer's own non-inverting input (the buffer at unity gain
+  with its bias cell) and 10 fF of wiring.
+- The top steps from 0 V to the target with a 10 us edge. The settling
+  time is counted from the step to the last crossing of a band of 1 % or
+  0.05 % about the tap's own final value. The ratio error is that final
+  value less half the top.
+- The configuration's floor (gmin 1e-15 S, and 1e15 ohm from every node to
+  ground) was lowered to gmin 1e-16 S and 1e17 ohm in a second run, since
+  at 0 C the divider's own conductance is only tens of femtosiemens.
+
+Current per square of the diode-connected device (fA per W/L):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - L 0.4 um at 0.2 V (fA)
+     - L 0.4 um at 0.35 V (fA)
+     - L 0.15 um at 0.35 V (fA)
+     - L 1 um at 0.35 V (fA)
+   * - tt
+     - 0
+     - 0.0056
+     - 0.407
+     - 110
+     - 0.022
+   * - tt
+     - 27
+     - 0.108
+     - 6.5
+     - 1.47e+03
+     - 0.398
+   * - tt
+     - 70
+     - 6.31
+     - 222
+     - 3.71e+04
+     - 22.2
+   * - slow
+     - 0
+     - 0.00306
+     - 0.166
+     - 12.6
+     - 0.0127
+   * - slow
+     - 27
+     - 0.0501
+     - 2.84
+     - 194
+     - 0.193
+   * - slow
+     - 70
+     - 3.25
+     - 107
+     - 6.14e+03
+     - 11.9
+   * - fast
+     - 0
+     - 0.0118
+     - 1.01
+     - 1e+03
+     - 0.0434
+   * - fast
+     - 27
+     - 0.24
+     - 15
+     - 1.1e+04
+     - 0.834
+   * - fast
+     - 70
+     - 12.7
+     - 466
+     - 2.07e+05
+     - 42.1
+
+The divider at targets of 0.4 and 0.7 V (0.2 and 0.35 V a device). At
+vref the error is twice the tap's, with the opposite sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target (V)
+     - Corner
+     - Temperature (C)
+     - Divider current (fA)
+     - Well leakage (fA)
+     - Tap less half the top (mV)
+     - Same, floor lowered (mV)
+     - Settling to 1%
+     - Settling to 0.05%
+   * - 0.4
+     - tt
+     - 0
+     - 0.516
+     - 0.181
+     - -25.1
+     - -0.5
+     - 12.1 s
+     - 20.5 s
+   * - 0.4
+     - tt
+     - 27
+     - 16.7
+     - 0.902
+     - -2.22
+     - -0.796
+     - 1 s
+     - 1.87 s
+   * - 0.4
+     - tt
+     - 70
+     - 890
+     - 308
+     - -6.54
+     - -6.51
+     - 19.3 ms
+     - 51.6 ms
+   * - 0.4
+     - slow
+     - 0
+     - 0.245
+     - 0.163
+     - -43.4
+     - -1.72
+     - 16.8 s
+     - 39.2 s
+   * - 0.4
+     - slow
+     - 27
+     - 7.24
+     - 0.899
+     - -5.03
+     - -1.84
+     - 2.14 s
+     - 3.81 s
+   * - 0.4
+     - slow
+     - 70
+     - 402
+     - 308
+     - -13.3
+     - -13.3
+     - 35.9 ms
+     - 54.9 ms
+   * - 0.4
+     - fast
+     - 0
+     - 1.4
+     - 0.194
+     - -12
+     - -0.0889
+     - 6.07 s
+     - 12.5 s
+   * - 0.4
+     - fast
+     - 27
+     - 38.3
+     - 0.903
+     - -0.992
+     - -0.35
+     - 444 ms
+     - 829 ms
+   * - 0.4
+     - fast
+     - 70
+     - 1.93e+03
+     - 308
+     - -3.15
+     - -3.14
+     - 9.65 ms
+     - 26.7 ms
+   * - 0.7
+     - tt
+     - 0
+     - 65.5
+     - 0.356
+     - -0.608
+     - -0.0118
+     - 166 ms
+     - 339 ms
+   * - 0.7
+     - tt
+     - 27
+     - 1.06e+03
+     - 1.06
+     - -0.0536
+     - -0.0133
+     - 11.4 ms
+     - 19.1 ms
+   * - 0.7
+     - tt
+     - 70
+     - 3.62e+04
+     - 310
+     - -0.179
+     - -0.177
+     - 0.412 ms
+     - 0.647 ms
+   * - 0.7
+     - slow
+     - 0
+     - 26.1
+     - 0.355
+     - -1.5
+     - -0.0352
+     - 430 ms
+     - 877 ms
+   * - 0.7
+     - slow
+     - 27
+     - 463
+     - 1.06
+     - -0.124
+     - -0.0316
+     - 26.9 ms
+     - 47.1 ms
+   * - 0.7
+     - slow
+     - 70
+     - 1.73e+04
+     - 310
+     - -0.374
+     - -0.371
+     - 0.857 ms
+     - 1.43 ms
+   * - 0.7
+     - fast
+     - 0
+     - 165
+     - 0.356
+     - -0.242
+     - -0.00534
+     - 61.9 ms
+     - 122 ms
+   * - 0.7
+     - fast
+     - 27
+     - 2.46e+03
+     - 1.06
+     - -0.0235
+     - -0.00527
+     - 4.81 ms
+     - 8.08 ms
+   * - 0.7
+     - fast
+     - 70
+     - 7.61e+04
+     - 310
+     - -0.0847
+     - -0.0841
+     - 0.208 ms
+     - 0.541 ms
+
+What the figures mean for the buffer:
+
+- At a 0.7 V target the tap takes 62 to 430 ms to settle to 1 % at 0 C
+  and 5 to 27 ms at 27 C, against the 2 ms that the specification allows
+  from the supply ramp to vref within 1 %. At a 0.4 V target it takes
+  seconds.
+- At 70 C the bottom device's well leaks 308 fA into the substrate. At a
+  0.4 V target that pulls the tap down by 3.2 to 13.3 mV, so vref rises by
+  6 to 27 mV, and between 0 and 70 C the error changes by 12 mV at tt and
+  23 mV at slow (430 and 830 ppm/C of 0.4 V). At a 0.7 V target the
+  divider is good to 0.4 mV at the tap with the floor lowered, and drifts by at most 0.7 mV at vref
+  (14 ppm/C at slow), but each device then sits at 0.35 V, which is where
+  the core itself would have to run.
+- At 0 C the configuration's floor, not the circuit, sets most of the
+  error (-25 mV against -0.5 mV at tt, 0.4 V). The operating point and the
+  transient's final value differ by up to 95 uV there, about the width of
+  the 0.05 % band at 0.2 V, so the 0.05 % times at 0.4 V and 0 or 27 C are
+  resolved only to that band.
+
+The divider misses the 2 ms start-up time at 0 and 27 C at every corner
+and target, by up to two orders at 0.7 V and up to four at 0.4 V, and at
+the low end of the range it breaks the TC box by its well leakage alone. We keep the unity-gain buffer with the core at 0.700 V. The
+core at half the target, the diodes' mismatch and the stability of a
+gain-of-two loop with this feedback network were not simulated here.
+
+Notes from the runs:
+
+- The ammeters of the first deck sat on nodes held at the divider's
+  voltage, and the simulator's 1 fS from each node to ground added up to
+  a femtoamp to every reading. They now sit on grounded nodes.
+- With the trapezoidal rule the tap rang by picoamps once the time steps
+  grew to seconds, and the run ended 0.3 mV away from the operating point.
+  The deck integrates with Gear.
+- With the floor at gmin 1e-17 S the operating point at 0 C did not
+  converge and a transient ran for over 12 minutes; 1e-16 S runs in
+  seconds.
+
+Second trim for the temperature coefficient
+-------------------------------------------
+
+The width trim tilts vcore as it shifts it, so where process moves the
+zero-TC point away from 0.700 V a value trim alone cannot hold the TC
+(the architecture, section Beyond the specification, and the design
+review, finding 34). We simulated two second knobs on transistors and set
+a gain trim against them.
+
+Benches ``trim_codes``, ``trim_length`` and ``trim_flavour``
+(bench/study/trim_*.sp with bench/study/core_array.spice) sweep code 0
+to 63 and every knob setting at 27 C and from 0 to 70 C in 10 C steps, at
+tt, ss, ff, sf and fs with 1.8 V. bench/study/trim_solve.py solves both
+knobs together from those sweeps. All were run by ``make studies`` at
+commit ba33ae3 (56 s with two runs at a time). The decks hold the core's
+DC path only, on schematic devices without wiring: the 5 base units and
+the binary groups of natives (one kit device with the instance multiplier
+a group, so without mismatch), the trim switches and their inverters, and
+the load with its copy and the timer's diode. At tt this replica gives
+0.6987 V at code 13 and a zero-TC point of 0.7024 V, against 0.6975 V and
+0.7013 V for the extracted cell (bench ``core``, ``signoff sim`` at tt,
+commit 9a977b4). At sf it gives 0.7828 V at code 13 against a zero-TC
+point of 0.7821 V.
+
+The candidates:
+
+- Length select (``trim_length``): eight pfet_01v8_hvt loads of 164
+  squares at L of 0.25, 0.3, 0.35, 0.4, 0.45, 0.55, 0.7 and 1.0 um, one of
+  them switched to vss at its drain by an nfet_01v8. Knob 3 is the cell's
+  load. The number of squares is held, so the knob moves the threshold by
+  roll-off and leaves the log W/L term alone.
+- pfet_01v8 segments (``trim_flavour``): four standard-threshold segments
+  of 2, 4, 8 and 16 um at L 0.4 um beside the hvt load, each switched at
+  its drain. Knob 0 is the cell. They can only lower vcore.
+- Gain trim: the core of ``trim_codes`` followed by a gain of 0.85 to 1.20
+  in 64 steps. The gain is applied by the solver, not simulated. Since vfilt
+  takes no DC load and a follower cannot attenuate, it needs an xhigh_po
+  divider behind a second amplifier. The divider is costed at 10 nA from
+  the highest vref that a corner gives, at 2 kohm a square, 0.35 um wide
+  on a 1.25 um pitch.
+
+The mismatch is 15 mV (3 sigma) on vcore, as a shift without tilt, which
+is how a threshold offset of the load acts. The solver runs the search at
+27 C as the trim logic does (a bit is kept while vcore stays at or below
+0.700 V). With one tester temperature it picks the knob from vcore at
+code 13: the die is taken to be tt with its zero-TC point moved by as much
+as vcore at code 13 moved. With two temperatures the tester sees the TC
+after the search at every knob setting and keeps the best one in the
+window.
+
+The r of the width trim is 0.30 at code 13 at tt (tilt over 0 to 70 C per
+shift at 27 C), above the plan's hand estimate of 0.23.
+
+Untrimmed vcore at 27 C against the zero-TC point, knob at the cell's
+setting (bench ``trim_codes``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcore at code 13, 27 C (V)
+     - Zero-TC point (V)
+     - Difference (mV)
+   * - tt
+     - 0.6987
+     - 0.7024
+     - +3.7
+   * - ss
+     - 0.7032
+     - 0.7086
+     - +5.3
+   * - ff
+     - 0.6943
+     - 0.6958
+     - +1.5
+   * - sf
+     - 0.7828
+     - 0.7821
+     - -0.6
+   * - fs
+     - 0.6092
+     - 0.6165
+     - +7.3
+
+Knob and code with one tester temperature, the vref at 27 C that the
+search leaves and the box TC over 0 to 70 C in ppm/C. Entries outside the
+window or over 100 ppm/C are marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mismatch (mV)
+     - Length select (knob / code: vref, ppm/C)
+     - pfet_01v8 segments
+     - Gain trim (step / code)
+   * - tt
+     - -15
+     - 5 / 11: 0.6998 V, 26.6
+     - 0 / 25: 0.6995 V, 75.8
+     - 30 / 15: 0.6984 V, 5.0
+   * - tt
+     - +0
+     - 3 / 13: 0.6996 V, 19.4
+     - 0 / 13: 0.6987 V, 22.7
+     - 26 / 15: 0.6981 V, 4.9
+   * - tt
+     - +15
+     - 1 / 22: 0.6990 V, 7.9
+     - 0 / 6: 0.6987 V, 114.0 (over 100)
+     - 22 / 15: 0.6971 V, 4.8
+   * - ss
+     - -15
+     - 4 / 16: 0.6994 V, 25.2
+     - 0 / 21: 0.6994 V, 34.8
+     - 29 / 15: 0.6991 V, 12.8
+   * - ss
+     - +0
+     - 2 / 16: 0.7000 V, 27.9
+     - 0 / 11: 0.6997 V, 52.4
+     - 25 / 15: 0.6986 V, 12.5
+   * - ss
+     - +15
+     - 1 / 15: 0.7000 V, 71.4
+     - 4 / 29: 0.6995 V, 197.4 (over 100)
+     - 21 / 15: 0.6974 V, 12.3
+   * - ff
+     - -15
+     - 5 / 11: 0.6985 V, 7.8
+     - 0 / 29: 0.6992 V, 122.1 (over 100)
+     - 31 / 15: 0.6977 V, 12.3
+   * - ff
+     - +0
+     - 3 / 15: 0.6986 V, 12.0
+     - 0 / 16: 0.6991 V, 21.4
+     - 27 / 15: 0.6976 V, 12.0
+   * - ff
+     - +15
+     - 1 / 33: 0.6997 V, 102.2 (over 100)
+     - 0 / 8: 0.6992 V, 74.7
+     - 23 / 15: 0.6967 V, 11.8
+   * - sf
+     - -15
+     - 0 / 5: 0.6989 V, 203.6 (over 200)
+     - 3 / 0: 0.6946 V, 88.4
+     - 10 / 15: 0.6983 V, 23.6
+   * - sf
+     - +0
+     - 0 / 1: 0.6985 V, 308.9 (over 200)
+     - 3 / 0: 0.7096 V, 86.5
+     - 7 / 15: 0.6988 V, 23.1
+   * - sf
+     - +15
+     - 0 / 0: 0.7081 V, 340.4 (over 200)
+     - 3 / 0: 0.7246 V, 84.7 (out of window)
+     - 4 / 15: 0.6987 V, 22.7
+   * - fs
+     - -15
+     - 7 / 63: 0.6872 V, 119.3 (out of window)
+     - 0 / 63: 0.6345 V, 222.0 (out of window)
+     - 57 / 15: 0.6969 V, 28.8
+   * - fs
+     - +0
+     - 7 / 57: 0.6996 V, 99.2
+     - 0 / 63: 0.6495 V, 216.9 (out of window)
+     - 52 / 15: 0.6974 V, 28.1
+   * - fs
+     - +15
+     - 7 / 31: 0.6993 V, 11.6
+     - 0 / 63: 0.6645 V, 212.0 (out of window)
+     - 47 / 15: 0.6970 V, 27.4
+
+With two tester temperatures the length select does better at ss and ff
+(at most 46 ppm/C) and no better at sf or fs. The pfet_01v8 segments then
+hold sf at 49, 87 and 177 ppm/C. The gain trim stays within 5.5 ppm/C at
+every corner, against 29 ppm/C with one temperature. With the width trim
+alone and the knob left at the cell's setting, a shift of +15 mV at tt
+already gives 110 to 114 ppm/C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - r of one step (tt, code 13)
+     - Added area
+     - Divider
+     - Supply
+     - Corners held, one temperature, +-15 mV
+   * - Length select
+     - 0.058 (median), -0.20 to 0.16
+     - 380 um2 of gate (seven loads, eight switches)
+     - none
+     - core only, 7 to 66 nA at the trimmed point
+     - tt, ss, ff (one entry over 100 ppm/C); fs at 0 and +15 mV; not sf
+   * - pfet_01v8 segments
+     - -0.23 (median), -1.2 to 2.0
+     - 16 um2 of gate
+     - none
+     - core only, 6 to 49 nA at the trimmed point
+     - tt, ss, ff (three entries over 100 ppm/C); sf at -15 and 0 mV; not fs
+   * - Gain trim
+     - near 0 (a gain scales a flat curve)
+     - about 18,400 um2 of xhigh_po (estimate) and a second amplifier
+     - 42,000 squares at 10 nA
+     - core, plus 10 nA and about 116 nA for the amplifier
+     - every corner and shift, at most 29 ppm/C
+
+What the study gives the next step:
+
+- Only the gain trim holds all five corners with the 100 ppm/C aim and
+  the 15 mV shift, and it does so with one tester temperature. It costs
+  about as much area in xhigh_po as a large block, a second amplifier and
+  about 126 nA, some 75 % on top of the supply current at tt.
+- Neither load knob as drawn covers both sf and fs. The length select
+  reaches fs (except at -15 mV, where the longest load leaves 0.687 V) but
+  its shortest load does not bring sf's zero-TC point down to 0.700 V. The
+  pfet_01v8 segments hold sf up to a shift of 0 mV and cannot raise vcore
+  for fs. A load knob re-centred at tt, with shorter lengths or
+  standard-threshold segments towards sf and the longer lengths towards fs,
+  is the candidate for the next round. Its steps must be drawn as wide
+  devices, since narrow segments carry far more current per square than
+  wide ones in the kit's models (the median r of the segments hides steps
+  from -1.2 to 2.0).
+- Untrimmed vcore at 27 C predicts the zero-TC point: the difference
+  between them stays within 4.3 mV of tt's over the five corners, which
+  leaves about 1.3 mV of tilt after the width trim (26 ppm/C). For process
+  and for a mismatch that shifts vcore without tilt, one tester
+  temperature is enough. A mismatch in the natives' current acts like a
+  width code instead and moves the zero-TC point not at all, so the
+  one-temperature flow would misplace the knob by up to 15 mV and leave
+  about 4.5 mV of tilt (90 ppm/C), an estimate from the width trim's r that
+  was not simulated. Two temperatures remove that.
+- sf and fs stay out of the locked corners until a knob holds both.
+
+Not run: mismatch samples (the shift above stands in for them), the
+extracted core, supplies other than 1.8 V, and the gain trim's divider and
+amplifier on transistors.
