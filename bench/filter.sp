@@ -1,4 +1,4 @@
-* filter: vfilt less vcore at DC, with the junction leakage at 70 C and against gmin
+* filter: vfilt less vcore at DC from the junction leakage alone, at 0 and 70 C, and against gmin
 
 .include $ROOT/bench/fixtures.spice
 .include $ROOT/spice/wander_volt.spice
@@ -10,6 +10,10 @@ vtest_en test_en_level 0 0
 vtest_sel test_sel_level 0 0
 vforce force 0 0.7
 xfix vdd sel test_en_level test_sel_level force vref cmp reference_fixture
+
+* The configuration's 1e15 ohm shunt on every node would set the offset itself, so it is raised out of the way
+* here: what is left on the ladder is the junctions' leakage and gmin, whose share the second value shows.
+.option rshunt=1e30
 
 .control
 set num_threads=1
@@ -53,15 +57,18 @@ let offset_cold = $offset_cold
 let offset_cold_low = $offset_cold_low
 let offset_hot_low = $offset_hot_low
 let hot = abs(offset_hot)
-let here = abs(offset_corner)
-let filter_offset_mv = 1e3 * (hot * (hot ge here) + here * (hot lt here))
+let cold = abs(offset_cold)
+let filter_offset_mv = 1e3 * (hot * (hot ge cold) + cold * (hot lt cold))
 let shift_hot = abs(offset_hot - offset_hot_low)
 let shift_cold = abs(offset_cold - offset_cold_low)
 let gmin_shift_uv = 1e6 * (shift_hot * (shift_hot ge shift_cold) + shift_cold * (shift_hot lt shift_cold))
 let offset_corner_mv = 1e3 * offset_corner
 let offset_hot_mv = 1e3 * offset_hot
+let offset_cold_mv = 1e3 * offset_cold
+echo "filter: offsets from junction leakage and gmin, no shunt on the ladder's nodes"
 echo "bypass_gate_v = $&bypass_gate_v"
 echo "offset_corner_mv = $&offset_corner_mv"
+echo "offset_cold_mv = $&offset_cold_mv"
 echo "offset_hot_mv = $&offset_hot_mv"
 echo "filter_offset_mv = $&filter_offset_mv"
 echo "gmin_shift_uv = $&gmin_shift_uv"

@@ -28,12 +28,12 @@ if bypass_gate_v gt 0.35
 end
 
 * SUPPLY GOOD, DOWN AND BACK UP
-* At code 13, from 2.0 V down to 0.8 V and up again, for both trips of the supply-good condition and for
+* At code 13, from 2.0 V down to 1.0 V and up again, for both trips of the supply-good condition and for
 * vref from 1.6 to 2.0 V, which must come out the same both ways
 alter vsel dc = 13
-dc vdd 2.0 0.8 -0.01
+dc vdd 2.0 1.0 -0.01
 wrdata good_down.txt v(vref) v(xfix.xtop.vcore) v(xfix.xtop.xcore.good) v(xfix.xtop.xcore.bad)
-dc vdd 0.8 2.0 0.01
+dc vdd 1.0 2.0 0.01
 wrdata good_up.txt v(vref) v(xfix.xtop.vcore) v(xfix.xtop.xcore.good) v(xfix.xtop.xcore.bad)
 .endc
 .end

@@ -168,10 +168,10 @@ for {set row 0} {$row < 4} {incr row} { drop [expr {$tap_left + 0.4}] [expr {$ro
 # LOAD
 # Diode-connected pfet_01v8_hvt beside the array, two fingers with the
 # source in the middle, in its own n-well tied to vcore. Above it in the same
-# well, a 4.1 um copy with its gate at vss passes 1/16 of the core current to
-# the timer's mirror on net sense.
-set load_y $tap_offset
-set load_w 61.4
+# well, a 4.1 um copy with its gate at vss passes the core current in the
+# ratio of the widths to the timer's mirror on net sense.
+set load_y [expr {$tap_offset - 2.05}]
+set load_w 69.6
 set finger [expr {$load_w / 2.0}]
 device load sky130_fd_pr__pfet_01v8_hvt $load_x $load_y w $finger l 0.4 nf 2 guard 0
 set top [expr {$load_y + $finger / 2.0}]
@@ -319,7 +319,7 @@ set bottom [channel mbot [expr {$mrow - 3.0}] {vdd mirror timer detect good bad}
 set x 3.0
 foreach {name drain} {mirror_p mirror timer_p1 timer timer_p2 timer timer_p3 timer timer_p4 timer timer_p5 timer
         timer_p6 timer timer_p7 timer timer_p8 timer detect_p1 detect detect_p2 detect} {
-    mos $name sky130_fd_pr__pfet_01v8 $x $mrow 1.68 4 mtop mirror vdd $drain mbot
+    mos $name sky130_fd_pr__pfet_01v8 $x $mrow 0.42 1 mtop mirror vdd $drain mbot
     set x [expr {$x + 6.0}]
 }
 set x [expr {$x - 0.5}]
@@ -336,11 +336,13 @@ set bottom [channel qtop [expr {$bottom - 1.0}] {sense good}]
 set qrow [expr {$bottom - 2.4}]
 set bottom [channel qbot [expr {$qrow - 3.0}] {vss sense mirror good bad}]
 set x 3.0
-foreach {name drain} {sense_diode sense mirror_out mirror good_n1 good good_n2 good} {
-    mos $name sky130_fd_pr__nfet_01v8 $x $qrow 1.68 4 qtop sense vss $drain qbot
+foreach {name drain} {sense_diode sense mirror_out mirror} {
+    mos $name sky130_fd_pr__nfet_01v8 $x $qrow 0.42 1 qtop sense vss $drain qbot
     set x [expr {$x + 6.0}]
 }
-set x [expr {$x - 1.5}]
+set x [expr {$x + 2.0}]
+mos good_n sky130_fd_pr__nfet_01v8 $x $qrow 0.42 2 qtop sense vss good qbot
+set x [expr {$x + 6.5}]
 mos bad_n sky130_fd_pr__nfet_01v8 $x $qrow 0.42 0.5 qtop good vss bad qbot
 tap psubdiff psubdiffcont -2.5 [expr {$x + 1.5}] [expr {$qrow - 1.9}] qbot vss
 

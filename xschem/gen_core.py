@@ -5,8 +5,9 @@ from pathlib import Path
 
 # SIZES
 NATIVE_W, NATIVE_L = 30, 1.8        # 1 nA at ss, 0 C for start-up; W clear of the 10 um bin edge
-LOAD_W, LOAD_L = 65.5, 0.4          # zero-TC point at 0.700 V for code 13 (bench core), copy included
-COPY_W = 4.1                        # 1/16 of the load: its current times the code's core current, for the timer
+LOAD_W, LOAD_L = 73.7, 0.4          # zero-TC point at 0.700 V for code 13 (bench core), copy included; 8.2 um
+                                    # of it takes the detector's two load-copy currents
+COPY_W = 4.1                        # 1/16 of the natives' current, for the timer
 BASE_UNITS = 5
 TRIM_BITS = 6
 SWITCH_W, SWITCH_L = 1.5, 0.6
@@ -20,7 +21,7 @@ KICK_CAP = (8, 8)                   # about 130 fF against about 95 fF of extrac
 GATE_CAP = (32, 32)                # about 2 pF: its ramp current holds the gate up against the limiter
 LIMITER_STACK, LIMITER_W, LIMITER_L = 12, 0.42, 10  # loses to the gate capacitor's ramp current at sf and ff, 70 C
 REPLICA_STACK = 64                  # bypass switches in series: 1/66 to 1/92 of one switch's current
-MIRROR_W, MIRROR_L = 1.68, 4        # timer and detector mirrors: long, since the detector's current flows into vcore
+MIRROR_W, MIRROR_L = 0.42, 1         # timer and detector mirrors, one size: unlike sizes do not scale at nanoamps
 DETECT_FINGERS = 2                  # replica's reference, in load-copy currents
 
 JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
@@ -143,10 +144,8 @@ for step in range(REPLICA_STACK):
     mos(f"MQR{step}", "nfet_01v8_lvt", 5200 + 200 * (step % 16), 2800 + 250 * (step // 16), replica[step], "vdd",
         replica[step + 1], "vss", BYPASS_W, BYPASS_L, "replica: a bypass switch, gate at vdd" if step == 0 else None)
 mos("MQ2P", "pfet_01v8_lvt", 6000, 1300, "good", "detect", "vdd", "vdd", 0.42, 2, "lvt: adds no threshold of its own")
-for finger in range(2):
-    mos(f"MQ2N{'ab'[finger]}", "nfet_01v8", 6000 + 100 * finger, 1450, "good", "sense", "vss", "vss",
-        MIRROR_W, MIRROR_L,
-        "twice the load copy's current: beats the lvt's leakage" if finger == 0 else None)
+mos("MQ2N", "nfet_01v8", 6000, 1450, "good", "sense", "vss", "vss", MIRROR_W, 2 * MIRROR_L,
+    "half the load copy's current: beats the lvt's leakage when off, costs little when on")
 mos("MQ3P", "pfet_01v8", 6200, 1300, "bad", "good", "vdd", "vdd", LOGIC_W, LOGIC_L)
 mos("MQ3N", "nfet_01v8", 6200, 1450, "bad", "good", "vss", "vss", LOGIC_W, LOGIC_L)
 mos("MQ4", "nfet_05v0_nvt", 6400, 1450, "timer", "bad", "vss", "vss", 1, 4, "native: empties the timer from 0.4 V up")
