@@ -26,7 +26,7 @@ def vref_27c(corner):
 
 
 def psr_freq(corner):
-    return [[frequency, -60.0, -20.0] for frequency in (1e3, 1e5, 1e6)]
+    return [[frequency, -60.0, -20.0, -45.0] for frequency in (10, 1e3, 1e5, 1e6)]
 
 
 def vref_start(corner):
@@ -102,4 +102,15 @@ def test_garbled_file(tmp_path, plot, text):
     result = draw(plot, tmp_path / "run", out)
     assert result.returncode != 0
     assert f"{plot}: " in result.stderr and "Traceback" not in result.stderr
+    assert not out.exists()
+
+
+# A psr run from before vref was added has two vectors, and must not be drawn as if it had three.
+def test_rejection_without_vref(tmp_path):
+    bench = make_run(tmp_path / "run", "rejection")
+    write_pairs(bench / "slow" / "psr_freq.txt", [[frequency, -60.0, -20.0] for frequency in (10, 1e3, 1e6)])
+    out = tmp_path / "rejection.png"
+    result = draw("rejection", tmp_path / "run", out)
+    assert result.returncode != 0
+    assert "psr_freq.txt" in result.stderr and "expected 6 fields, found 4" in result.stderr
     assert not out.exists()
