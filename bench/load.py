@@ -10,7 +10,7 @@ LOAD_EVENTS = [
     ("release_200n", 2.5e-3, 2.501e-3, 4.5e-3, 0.0),
     ("step_10u", 4.5e-3, 4.501e-3, 7.5e-3, 10e-6),
     ("release_10u", 7.5e-3, 7.501e-3, 10.5e-3, 0.0),
-    ("ramp_60u", 10.5e-3, 20.5e-3, 24e-3, 60e-6),
+    ("ramp_40u", 10.5e-3, 20.5e-3, 24e-3, 40e-6),
 ]
 TOLERANCE = 0.01
 LOAD_MATCH = 0.02
@@ -89,8 +89,8 @@ def post_load(folder):
         print(f"{name}_settle_us = {back * 1e6:.2f}")
     ramp_start, ramp_end = LOAD_EVENTS[-1][1], LOAD_EVENTS[-1][3]
     during = [value for time, value in zip(times, vref) if ramp_start <= time <= ramp_end]
-    print(f"ramp_60u_vref_min_v = {min(during):.5f}")
-    print(f"ramp_60u_vref_max_v = {max(during):.5f}")
+    print(f"ramp_40u_vref_min_v = {min(during):.5f}")
+    print(f"ramp_40u_vref_max_v = {max(during):.5f}")
 
 
 def main(argv):

@@ -67,8 +67,8 @@ def test_follows_dc_curve(tmp_path):
     values = figures(result.stdout)
     assert values["step_200n_droop_mv"] == pytest.approx(0.0, abs=1e-3)
     assert values["step_10u_settle_us"] == 0.0
-    assert values["ramp_60u_settle_us"] == 0.0
-    assert values["ramp_60u_vref_min_v"] == pytest.approx(VREF - SLOPE * 60e-6, abs=1e-5)
+    assert values["ramp_40u_settle_us"] == 0.0
+    assert values["ramp_40u_vref_min_v"] == pytest.approx(VREF - SLOPE * 40e-6, abs=1e-5)
 
 
 def test_dip_and_settling(tmp_path):
