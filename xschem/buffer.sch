@@ -84,7 +84,8 @@ C {devices/lab_pin.sym} 760 -220 0 0 {name=l21 sig_type=std_logic lab=pbias}
 N 800 -190 800 -100 {lab=gp}
 N 800 -100 920 -100 {lab=gp}
 N 920 -100 1020 -100 {lab=gp}
-N 1020 -100 1160 -100 {lab=gp}
+N 1020 -100 1080 -100 {lab=gp}
+N 1080 -100 1160 -100 {lab=gp}
 N 1020 -30 1020 -100 {lab=gp}
 T {two bias units into gp (M8, M18)
 and the same two out of first by M9.
@@ -94,11 +95,11 @@ T {M10 and M11 hold the sum of the two
 gate drives, so the idle device keeps
 about half its quiescent current} 760 100 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 1180 -330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -220 0 0 {name=M6 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -220 0 0 {name=M6 W=12 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -220 0 1 {name=l22 sig_type=std_logic lab=vdd}
 N 1220 -250 1220 -270 {lab=vdd}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M7 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M7 W=6 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l24 sig_type=std_logic lab=vss}
 N 1220 230 1220 250 {lab=vss}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l25 sig_type=std_logic lab=vss}
@@ -110,18 +111,19 @@ N 1220 -190 1220 0 {lab=out}
 N 1220 0 1220 170 {lab=out}
 N 1220 0 1350 0 {lab=out}
 N 1350 0 1460 0 {lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 100 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 100 0 0 {name=C1 model=cap_mim_m3_1 W=58 L=58 MF=1 spiceprefix=X}
 N 1350 0 1350 70 {lab=out}
 N 1140 200 1140 300 {lab=first}
 N 1140 300 1350 300 {lab=first}
 N 1350 300 1350 130 {lab=first}
 T {pull-up driven by the loop:
 sources 200 nA with room to spare} 1240 -200 0 0 0.2 0.2 {}
-T {about 60 nA idle at tt, set
+T {about 84 nA idle at tt, set
 by M14 and M15 through M10, M11;
-its gm puts the second pole
-above twice the crossover} 1240 240 0 0 0.2 0.2 {}
-T {Miller, 2.9 pF} 1380 120 0 0 0.2 0.2 {}
+above the gp pole M7 alone sets
+the second pole, at over twice
+the crossover} 1240 240 0 0 0.2 0.2 {}
+T {Miller, 6.7 pF} 1380 120 0 0 0.2 0.2 {}
 T {CLASS-AB REFERENCES} 1560 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -220 0 0 {name=M12 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -220 0 1 {name=l26 sig_type=std_logic lab=vdd}
@@ -190,3 +192,10 @@ C {devices/lab_pin.sym} 120 -120 0 0 {name=l44 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 80 140 0 0 {name=l45 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1350 300 0 1 {name=l46 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 1160 -100 0 1 {name=l47 sig_type=std_logic lab=gp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -40 0 0 {name=C2 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+N 1080 -100 1080 -70 {lab=gp}
+C {devices/lab_pin.sym} 1080 -10 0 1 {name=l48 sig_type=std_logic lab=vdd}
+T {3.5 pF, gp on the top plate:
+holds M6's gate drive still
+above a few kHz, against the
+supply and the class-AB noise} 1100 -60 0 0 0.2 0.2 {}
