@@ -2,7 +2,7 @@ Buffer output stage and noise
 =============================
 
 The buffer keeps its PMOS lvt input pair and NMOS common-source output
-(M7), and its pull-up (M6) is now driven by the loop through a class-AB
+(M7), and its pull-up (M6) is driven by the loop through a class-AB
 control. The first stage drives M7's gate (first) directly. Two bias units
 (M8, M18) flow into M6's gate (gp), through the floating pair M10 and M11
 into first, and out again through M9. The gate drives of M6 and M11 add up
@@ -13,8 +13,19 @@ takes the load and M7 keeps about half its idle current. The NMOS mirror
 (M4, M5) is 8 um by 20 um per device, so that its flicker noise is no
 longer the largest source.
 
-All figures below are on the schematic, from ``signoff sim`` runs of the
-named benches at tt, slow and fast.
+A 3.5 pF MIM from gp to vdd (C2, 42 um by 42 um, gp on the top plate) holds
+M6's gate drive still above a few kilohertz. The class-AB control then
+sets M6's current only where the loop gain is large, and neither the
+supply nor the noise of the bias chain reaches vref through M6 near the
+crossover. Above that pole M7 alone drives the output, so the output
+devices are 1.5 times wider than before (M6 12 um, M7 6 um, 89 nA idle at
+tt) and the Miller capacitor is 6.7 pF (58 um by 58 um), which puts the
+crossover at half its old frequency and keeps the margin near 60 degrees.
+
+All figures below are on the schematic of the buffer with the core
+extracted, from ``signoff sim`` runs of the named benches at tt, slow and
+fast, at commit d9f4e33. The notes compare them with the same runs at
+commit e8e33db, whose buffer is the one before C2.
 
 .. list-table::
    :header-rows: 1
@@ -23,39 +34,60 @@ named benches at tt, slow and fast.
      - tt
      - slow
      - fast
-   * - Load sourced with vref within 1% (``buffer``, source_na)
-     - 41 uA
-     - 20 uA
-     - 66 uA
-   * - Buffer standing current (``buffer``, standing_na)
-     - 116 nA
-     - 13.4 nA
-     - 1.21 uA
-   * - Supply current, test off, code 63 (``idd``)
-     - 0.167 uA
-     - 0.018 uA
-     - 2.00 uA
-   * - Phase margin, worst of mux off and on, 0 and 200 nA (``stab``)
-     - 57.4 deg
-     - 58.0 deg
-     - 56.2 deg
-   * - Buffer settling after the ramp (``buffer``)
-     - 90 us
-     - 112 us
-     - 81 us
-   * - vref noise 0.1 to 10 Hz (``noise``, estimate from .noise)
-     - 9.9 uV rms
-     - 10.0 uV rms
-     - 10.0 uV rms
+   * - vref's least supply rejection, 10 Hz to 1 MHz (``psr``, vref_worst_db)
+     - 44.2 dB at 55 kHz
+     - 44.1 dB at 9.5 kHz
+     - 43.0 dB at 288 kHz
+   * - Supply rejection at vfilt, 100 kHz (``psr``, psr_100k_db)
+     - 53.4 dB
+     - 54.9 dB
+     - 60.3 dB
    * - vref noise 10 Hz to 100 kHz (``noise``, estimate from .noise)
-     - 198 uV rms
-     - 196 uV rms
-     - 82 uV rms
+     - 96.1 uV rms
+     - 77.1 uV rms
+     - 97.1 uV rms
+   * - vref noise 0.1 to 10 Hz (``noise``, estimate from .noise)
+     - 19.3 uV rms
+     - 15.0 uV rms
+     - 12.0 uV rms
+   * - Phase margin, worst of mux off and on, 0 and 200 nA (``stab``)
+     - 60.9 deg
+     - 59.1 deg
+     - 61.9 deg
+   * - Crossover, lowest of the four (``stab``)
+     - 9.1 kHz
+     - 1.21 kHz
+     - 75 kHz
+   * - Buffer settling after the ramp (``buffer``)
+     - 92 us
+     - 127 us
+     - 79 us
+   * - Buffer standing current (``buffer``, standing_na)
+     - 150 nA
+     - 17.0 nA
+     - 1.58 uA
+   * - Supply current, test off, code 63 (``idd``)
+     - 0.200 uA
+     - 0.021 uA
+     - 2.36 uA
+   * - DC load with vref within 1%, whole circuit (``load``, source_na)
+     - 61.4 uA
+     - 30.7 uA
+     - 97.6 uA
+   * - Fall of vref, load 0 to 200 nA in 1 us (``load``)
+     - 74 mV
+     - 194 mV
+     - 7.9 mV
+   * - vref back within 1% after that step (``load``)
+     - 51 us
+     - 433 us
+     - 3.5 us
 
-The supply current at the fast corner stays above the 1 uA aim, because
-every bias current follows the native's zero-VGS current. The noise from
-10 Hz to 100 kHz is higher than the first circuit's 146 uV rms at tt (a
-figure from the review decks, not from bench ``noise``), see the last note.
+The load figures are judged against vref's DC value at the same load,
+from the bench's own DC sweep. The supply current at the fast corner stays
+above the 1 uA aim, because every bias current follows the native's
+zero-VGS current, and the wider output stage adds 34 nA at tt and
+0.37 uA at fast.
 
 Unit ratios by width were wrong
 -------------------------------
@@ -107,6 +139,7 @@ crossover. With one bias unit the figure was 237 uV rms at tt (scratch
 deck of buffer and bias alone). Two units brought it to 185 uV rms there
 and 198 uV rms in bench ``noise``. A capacitor from gp to first gave 145
 uV rms but took the margin to 54 degrees (scratch deck), and was not kept.
+C2 later brought the figure under the aim (see the last notes).
 
 Box TC after the change
 -----------------------
@@ -118,3 +151,96 @@ stretch. The buffer's offset moves from 0.16 mV to 0.48 mV between the
 corners (bench ``buffer``), and its drift over temperature is the likely
 cause. Its split between the mirror and the class-AB sink has not been
 measured yet.
+
+vref's supply rejection fell to 30 dB at the crossover
+------------------------------------------------------
+
+Bench ``psr`` gave vref's least rejection as 33.9 dB at 29 kHz at tt and
+30.5 dB at 4.6 kHz at slow, both at the loop's crossover. There M6's gate
+drive followed the supply only through vbp and the source of M11, and vbp
+lagged the supply by 6% at 3 kHz at slow (scratch AC deck). The bias
+currents from pbias_ota and the sink M9 move with the supply as well, and
+their paths partly cancel. Holding one bias node ideal at a time in
+scratch decks moved the slow figure by -7 to +8 dB, so no single path
+could be filtered on its own. C2 holds gp to vdd above a few kilohertz,
+and the rejection is now 43.0 to 44.2 dB at every corner.
+
+C2 took the margin to 30 degrees
+--------------------------------
+
+A capacitor of 1 to 4 pF from gp to vdd with the old Miller capacitor and
+output gave 22 to 38 degrees (scratch loop-gain decks). Above the gp pole
+M7 alone drives the output, so the second pole falls to half. A Miller
+capacitor of 4.2 to 5.8 pF with the old output recovered 37 to 51 degrees,
+and 9.8 pF pushed the buffer's settling at slow to 506 us (scratch decks).
+The 6.7 pF Miller capacitor with 1.5 times the output width gives 59.1 to
+61.9 degrees (bench ``stab``) and 127 us of settling at slow (bench
+``buffer``).
+
+Noise from the class-AB chain
+-----------------------------
+
+The per-device contributions of ``.noise`` (scratch copy of bench
+``noise`` at tt) put 43% of the 195 uV rms on M14, M10 and M13. Their noise
+moves M10's current, which reaches M6's gate through the 20 Mohm that gp
+sees. C2 shunts gp above its pole, and the figure is 96.1 uV rms at tt,
+77.1 at slow and 97.1 at fast (bench ``noise``). A larger Miller capacitor
+alone left it at 187 uV rms, and a wider M11 at 192 uV rms (scratch decks).
+
+Oscillation after a load step at slow
+-------------------------------------
+
+With the buffer before C2, a load step from 0 to 200 nA in 1 us at slow
+left vref oscillating between 0.677 and 0.726 V at about 4 kHz, still
+outside 1% at 2.5 ms (bench ``load``), and at tt the ramp to 40 uA rang
+between 0.654 and 0.782 V while the load passed 5 to 10 uA. The loop gain
+at 1 to 10 uA of DC load showed 72 to 79 degrees at tt and fast, and 81
+degrees at 1 uA at slow (scratch loop-gain deck, whose operating point
+failed at 5 and 10 uA at slow), so this is a large-signal cycle, whose
+mechanism we have not isolated.
+With C2 the step settles in 433 us at slow and the ramp overshoots by
+0.1 mV at most (bench ``load``). Row ``load_step_settle`` now holds the
+step to the 2 ms of the other recoveries.
+
+Load steps fall further with C2
+-------------------------------
+
+When vref must source more, gp now has to discharge C2 through M10 into
+first, which the first stage pulls down with its tail current alone. The
+fall of vref for a 0 to 200 nA step in 1 us rose from 24 to 74 mV at tt
+and from 3.4 to 7.9 mV at fast, and is 194 mV at slow. The ramp to 40 uA
+over 10 ms falls by 168 mV at slow while M6 takes over from M7 (bench
+``load``). Any load faster than the loop (1.2 kHz at slow) is carried by
+the 10 pF alone at first, so 200 nA in 1 us cannot stay within 1% at
+slow with nanoamp bias. A load that switches on next to the reference
+should ramp over about a millisecond or come with its own capacitance.
+
+DC load sweep of the whole circuit left its branch
+--------------------------------------------------
+
+A DC sweep with a current sink on vref jumped at 13.9 uA at tt to a
+solution with vref at -0.21 V and vfilt at -0.04 V (scratch deck, also
+with steps of 20 nA). A transient with 16 uA held for 100 ms stayed at
+0.6963 V with vfilt at its no-load value (scratch deck), so the jump was
+the solver's, and the figures of 13.5, 4.2 and 31.1 uA from the first
+whole-circuit sweep came from it. Bench ``load`` loads vref with a
+conductance in its DC sweep, which cannot hold vref below ground, and
+finds 41.1, 20.6 and 65.4 uA with the buffer before C2, close to the
+buffer alone.
+
+Scratch decks need the kit's compatibility mode
+-----------------------------------------------
+
+A copy of a bench deck run with plain ngspice gave 65.4 degrees where
+bench ``stab`` gave 58.9, because the kit's spinit (ngbehavior=hsa) was
+not read. Scratch decks carry a .spiceinit with the kit's settings, as
+bench ``model`` writes for its own decks.
+
+Recoveries of the whole circuit with C2
+---------------------------------------
+
+Bench ``rearm`` gives 1.94 ms at slow for the dip (1.87 ms before), within
+its 2 ms but with little margin, and 0.165 ms for the code step (0.070 ms
+before). Bench ``startup`` gives 1.07 ms at slow (0.99 ms before), and
+bench ``tc`` 13.1, 53.6 and 30.6 ppm/C. These runs are at commit d9f4e33
+with the core extracted.

@@ -118,7 +118,7 @@ N 1140 300 1350 300 {lab=first}
 N 1350 300 1350 130 {lab=first}
 T {pull-up driven by the loop:
 sources 200 nA with room to spare} 1240 -200 0 0 0.2 0.2 {}
-T {about 84 nA idle at tt, set
+T {about 89 nA idle at tt, set
 by M14 and M15 through M10, M11;
 above the gp pole M7 alone sets
 the second pole, at over twice
