@@ -205,15 +205,22 @@ step to the 2 ms of the other recoveries.
 Load steps fall further with C2
 -------------------------------
 
-When vref must source more, gp now has to discharge C2 through M10 into
-first, which the first stage pulls down with its tail current alone. The
-fall of vref for a 0 to 200 nA step in 1 us rose from 24 to 74 mV at tt
-and from 3.4 to 7.9 mV at fast, and is 194 mV at slow. The ramp to 40 uA
-over 10 ms falls by 168 mV at slow while M6 takes over from M7 (bench
-``load``). Any load faster than the loop (1.2 kHz at slow) is carried by
-the 10 pF alone at first, so 200 nA in 1 us cannot stay within 1% at
-slow with nanoamp bias. A load that switches on next to the reference
-should ramp over about a millisecond or come with its own capacitance.
+When vref must source more, gp now has to discharge C2 through M10, whose
+current grows only as first falls. After a 0 to 200 nA step in 1 us at
+slow, the Miller capacitor pulled first down with vref at once, but gp
+took 20 us to fall the 180 mV that M6 needed (about 30 nA into C2), and
+vref went down to 0.51 V meanwhile (scratch copy of bench ``load``). The
+fall of vref for that step rose from 24 to 74 mV at tt and from 3.4 to
+7.9 mV at fast, and is 194 mV at slow (bench ``load``). Even the ramp to
+40 uA over 10 ms (4 nA/us) falls by 168 mV at slow within its first 45 us,
+once the load passes M7's idle current of 9.3 nA, and takes about 0.6 ms
+to come back (bench ``load``). At slow the gp pole lies near 260 Hz (M11
+gives gp 5.8 nS), so M6 takes over from M7 at that pace whatever the edge.
+We kept C2 for the rejection and the noise. The old buffer fell 63 mV for
+the same step at slow before it began to oscillate (the record of bench
+``load`` at e8e33db, whose post stopped on the oscillation), so neither
+buffer holds 1% there, and a load that switches beside the reference
+should bring its own capacitance.
 
 DC load sweep of the whole circuit left its branch
 --------------------------------------------------
