@@ -227,10 +227,12 @@ DC load sweep of the whole circuit left its branch
 
 A DC sweep with a current sink on vref jumped at 13.9 uA at tt to a
 solution with vref at -0.21 V and vfilt at -0.04 V (scratch deck, also
-with steps of 20 nA). A transient with 16 uA held for 100 ms stayed at
-0.6963 V with vfilt at its no-load value (scratch deck), so the jump was
-the solver's, and the figures of 13.5, 4.2 and 31.1 uA from the first
-whole-circuit sweep came from it. Bench ``load`` loads vref with a
+with steps of 20 nA), and at 6.1 and 31.1 uA at slow and fast, each time
+from a point still within 0.4% of the no-load value. A transient with
+16 uA held for 100 ms at tt stayed at 0.6963 V with vfilt at its no-load
+value (scratch deck), so the jump was the solver's, and the figures of
+13.5, 4.2 and 31.1 uA from the first whole-circuit sweep came from such
+jumps. Bench ``load`` loads vref with a
 conductance in its DC sweep, which cannot hold vref below ground, and
 finds 41.1, 20.6 and 65.4 uA with the buffer before C2, close to the
 buffer alone.
@@ -246,8 +248,9 @@ bench ``model`` writes for its own decks.
 Recoveries of the whole circuit with C2
 ---------------------------------------
 
-Bench ``rearm`` gives 1.94 ms at slow for the dip (1.87 ms before), within
-its 2 ms but with little margin, and 0.165 ms for the code step (0.070 ms
-before). Bench ``startup`` gives 1.07 ms at slow (0.99 ms before), and
-bench ``tc`` 13.1, 53.6 and 30.6 ppm/C. These runs are at commit d9f4e33
-with the core extracted.
+Bench ``rearm`` gives 1.94 ms at slow for the dip, within its 2 ms but
+with little margin, and 0.165 ms for the code step. Bench ``startup``
+gives 1.07 ms at slow, and bench ``tc`` 13.1, 53.6 and 30.6 ppm/C at tt,
+slow and fast. These runs are at commit d9f4e33 with the core extracted.
+The sign-off run at a8e3679, with the buffer before C2, gave 1.87 ms,
+0.070 ms and 0.99 ms for the same three recoveries at slow.
