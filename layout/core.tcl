@@ -54,7 +54,7 @@ set spine_x0 0
 set spine_pitch 1.2
 # Bus order, left to right. The filter's nodes come first: a track that ran past
 # other spines to reach them would pick up every net it crosses.
-set spine_order {vfilt vmid vss vcore vdd}
+set spine_order {vfilt vmid vss vcore vdd dbase}
 foreach stem {dtrim code} { for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order $stem$bit } }
 for {set bit 0} {$bit < 6} {incr bit} { lappend spine_order code${bit}_n }
 lappend spine_order test_en test_en_n timer bypass mirror gate_mid gate_low sense bypass_n detect good bad
@@ -122,7 +122,7 @@ set pattern {
     455555550434B34B5
     43255555244134555
 }
-set track_offset {vss -6 vcore -4.5 vdd -3 dtrim0 -1.5 dtrim1 0 dtrim2 1.5 dtrim3 3 dtrim4 4.5 dtrim5 6}
+set track_offset {vss -6 vcore -4.5 dbase -3 dtrim0 -1.5 dtrim1 0 dtrim2 1.5 dtrim3 3 dtrim4 4.5 dtrim5 6}
 set array_right [expr {($columns - 1) * $unit_pitch + 2.7}]
 set load_x [expr {$array_right + 4.0}]
 set spine_x0 [expr {$load_x + 5.0}]
@@ -139,7 +139,7 @@ foreach line $pattern {
         } else {
             set code [string index $line [expr {$column - 1}]]
             set source vcore
-            set drain [expr {$code eq "B" ? "vdd" : "dtrim$code"}]
+            set drain [expr {$code eq "B" ? "dbase" : "dtrim$code"}]
         }
         device native_${row}_$column sky130_fd_pr__nfet_05v0_nvt $x $y {*}$native
         # gates to the outer sources over the top contacts
@@ -264,11 +264,12 @@ lappend kicks kick_test kick_supply
 
 # TRIM SWITCHES, BYPASS GATE AND KEEPER, PMOS
 # Per bit an inverter code_b -> code_b_n and a pfet_01v8_hvt switch from vdd
-# to the bit's drain bus; then the test_en inverter, the pull-ups of the
+# to the bit's drain bus; then the test_en inverter, the base units' switch
+# from vdd to dbase, the pull-ups of the
 # bypass gate, the timer's keeper and the bypass gate's inverter.
-set bottom [channel ptop -12 [concat $codes $inverted test_en test_en_n timer bypass good]]
+set bottom [channel ptop -12 [concat $codes $inverted test_en test_en_n timer bypass good vss]]
 set prow [expr {$bottom - 2.0}]
-set bottom [channel pbot [expr {$prow - 2.8}] [concat vdd $inverted test_en_n $dtrims bypass timer bypass_n]]
+set bottom [channel pbot [expr {$prow - 2.8}] [concat vdd $inverted test_en_n $dtrims dbase bypass timer bypass_n]]
 for {set bit 0} {$bit <= 6} {incr bit} {
     set x [expr {$bit * 5.0}]
     if {$bit < 6} {
@@ -281,16 +282,17 @@ for {set bit 0} {$bit <= 6} {incr bit} {
     }
     mos inv_p$bit sky130_fd_pr__pfet_01v8 $x $prow 0.42 0.5 ptop $in vdd $out pbot
 }
-mos gate_p1 sky130_fd_pr__pfet_01v8_hvt 35.0 $prow 0.42 2 ptop timer vdd bypass pbot
-mos gate_p2 sky130_fd_pr__pfet_01v8 39.0 $prow 0.42 0.5 ptop test_en_n vdd bypass pbot
-mos gate_p5 sky130_fd_pr__pfet_01v8 42.0 $prow 0.42 0.5 ptop good vdd bypass pbot
-mos keeper sky130_fd_pr__pfet_01v8_hvt 49.0 $prow 0.55 8 ptop bypass vdd timer pbot
-mos bypass_inv_p sky130_fd_pr__pfet_01v8 56.0 $prow 0.42 1 ptop bypass vdd bypass_n pbot
-rect nwell -3.0 [expr {$prow - 2.6}] 59.0 [expr {$prow + 1.6}]
-tap nsubdiff nsubdiffcont -2.5 58.5 [expr {$prow - 1.9}] pbot vdd
+mos base_switch sky130_fd_pr__pfet_01v8_hvt 33.0 $prow 1.5 0.6 ptop vss vdd dbase pbot
+mos gate_p1 sky130_fd_pr__pfet_01v8_hvt 37.0 $prow 0.42 2 ptop timer vdd bypass pbot
+mos gate_p2 sky130_fd_pr__pfet_01v8 41.0 $prow 0.42 0.5 ptop test_en_n vdd bypass pbot
+mos gate_p5 sky130_fd_pr__pfet_01v8 44.0 $prow 0.42 0.5 ptop good vdd bypass pbot
+mos keeper sky130_fd_pr__pfet_01v8_hvt 51.0 $prow 0.55 8 ptop bypass vdd timer pbot
+mos bypass_inv_p sky130_fd_pr__pfet_01v8 58.0 $prow 0.42 1 ptop bypass vdd bypass_n pbot
+rect nwell -3.0 [expr {$prow - 2.6}] 61.0 [expr {$prow + 1.6}]
+tap nsubdiff nsubdiffcont -2.5 60.5 [expr {$prow - 1.9}] pbot vdd
 
-# TRIM INVERTERS, BYPASS GATE AND RE-ARM, NMOS
-set bottom [channel ntop [expr {$bottom - 1.0}] [concat $codes test_en test_en_n timer bypass $kicks bypass_n]]
+# TRIM INVERTERS, BYPASS GATE, RE-ARM AND TIMER DISCHARGE, NMOS
+set bottom [channel ntop [expr {$bottom - 1.0}] [concat $codes test_en test_en_n timer bypass $kicks bypass_n bad]]
 set nrow [expr {$bottom - 2.0}]
 set bottom [channel nbot [expr {$nrow - 2.8}] [concat vss $inverted test_en_n timer bypass gate_mid gate_low bypass_n]]
 for {set bit 0} {$bit <= 6} {incr bit} {
@@ -305,6 +307,8 @@ foreach kick $kicks {
     mos rearm_$kick sky130_fd_pr__nfet_01v8_lvt $x $nrow 0.42 1 ntop $kick vss timer nbot
     set x [expr {$x + 3.0}]
 }
+mos empty_timer sky130_fd_pr__nfet_01v8_lvt $x $nrow 0.42 1 ntop bad vss timer nbot
+set x [expr {$x + 3.0}]
 mos fall_end sky130_fd_pr__nfet_01v8 $x $nrow 0.42 0.5 ntop bypass_n vss gate_low nbot
 set x [expr {$x + 3.0}]
 mos bypass_inv_n sky130_fd_pr__nfet_01v8 $x $nrow 0.42 1 ntop bypass vss bypass_n nbot
@@ -363,11 +367,10 @@ for {set half 0} {$half < 3} {incr half} {
     tap psubdiff psubdiffcont -2.5 [expr {8.0 + 18.0 * 3 + 8.5}] [expr {$lrow - 1.9}] lbot$half vss
 }
 
-# KICK PULL-DOWNS AND TIMER DISCHARGE
-# Native pull-downs clear the kick nodes; a long native from the timer to vdd
-# empties the timer into a supply dip, and a native on bad empties it while
-# the supply is not good.
-set bottom [channel htop [expr {$bottom - 1.0}] {vss timer bad}]
+# KICK PULL-DOWNS AND DIP DISCHARGE
+# Native pull-downs clear the kick nodes, and a long native from the timer to
+# vdd empties the timer into a supply dip.
+set bottom [channel htop [expr {$bottom - 1.0}] {vss timer}]
 set hrow [expr {$bottom - 9.5}]
 set bottom [channel hbot [expr {$hrow - 10.5}] [concat vdd timer $kicks vss]]
 set x 10.0
@@ -378,8 +381,6 @@ foreach kick $kicks {
 set x [expr {$x + 2.0}]
 mos dip_native sky130_fd_pr__nfet_05v0_nvt $x $hrow 1 8 htop timer timer vdd hbot
 set x [expr {$x + 8.0}]
-mos empty_native sky130_fd_pr__nfet_05v0_nvt $x $hrow 1 4 htop bad vss timer hbot
-set x [expr {$x + 6.0}]
 foreach side {-9.0 9.0} {
     set y [expr {$hrow + $side}]
     rect mvpsubdiff -2.5 [expr {$y - 0.3}] [expr {$x - 2.0}] [expr {$y + 0.3}]

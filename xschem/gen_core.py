@@ -74,7 +74,7 @@ for number, (kind, net) in enumerate(ports):
 # NATIVE ARRAY
 text("NATIVE ARRAY", 0, -150, 0.3)
 unit = 0
-for drain, count in [("vdd", BASE_UNITS)] + [(f"dtrim{bit}", 1 << bit) for bit in range(TRIM_BITS)]:
+for drain, count in [("dbase", BASE_UNITS)] + [(f"dtrim{bit}", 1 << bit) for bit in range(TRIM_BITS)]:
     for _ in range(count):
         note = "one instance a unit: own mismatch draw" if unit == 0 else None
         mos(f"MN{unit}", "nfet_05v0_nvt", 200 * (unit % 17), 200 * (unit // 17), drain, "vcore", "vcore", "vss",
@@ -90,6 +90,10 @@ for bit in range(TRIM_BITS):
     mos(f"MI{bit}N", "nfet_01v8", x, 1000, f"code{bit}_n", f"code{bit}", "vss", "vss", LOGIC_W, LOGIC_L)
     mos(f"MS{bit}", "pfet_01v8_hvt", x, 1150, f"dtrim{bit}", f"code{bit}_n", "vdd", "vdd", SWITCH_W, SWITCH_L,
         "drain side: nothing but natives on vcore" if bit == 0 else None)
+
+# The base units reach vdd through a switch that is always on, so that in a supply dip the trim switches and
+# this one, not the natives, face the collapsed supply. vcore then holds for tens of microseconds of dip.
+mos("MSB", "pfet_01v8_hvt", 1200, 1150, "dbase", "vss", "vdd", "vdd", SWITCH_W, SWITCH_L, "base units, always on")
 
 # LOAD
 text("LOAD", 1400, 850, 0.3)
@@ -148,7 +152,7 @@ mos("MQ2N", "nfet_01v8", 6000, 1450, "good", "sense", "vss", "vss", MIRROR_W, 2 
     "half the load copy's current: beats the lvt's leakage when off, costs little when on")
 mos("MQ3P", "pfet_01v8", 6200, 1300, "bad", "good", "vdd", "vdd", LOGIC_W, LOGIC_L)
 mos("MQ3N", "nfet_01v8", 6200, 1450, "bad", "good", "vss", "vss", LOGIC_W, LOGIC_L)
-mos("MQ4", "nfet_05v0_nvt", 6400, 1450, "timer", "bad", "vss", "vss", 1, 4, "native: empties the timer from 0.4 V up")
+mos("MQ4", "nfet_01v8_lvt", 6400, 1450, "timer", "bad", "vss", "vss", 0.42, 1, "lvt as the kicks' dischargers: a native leaks half the timer's current")
 mim("CKS", 6600, 1300, "kick_supply", "vdd", KICK_CAP, "rising supply edge")
 mos("MKS", "nfet_01v8_lvt", 6600, 1450, "timer", "kick_supply", "vss", "vss", 0.42, 1)
 mos("MDS", "nfet_05v0_nvt", 6600, 1600, "kick_supply", "vss", "vss", "vss", 1, 4)
