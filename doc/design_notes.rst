@@ -308,6 +308,123 @@ and the project row model_sweep holds it to 0.5 %. The sign-off run at
 a8e3679 caught the fault there at every corner (2.66 to 2.81 %).
 
 
+Start-up timer raced the supply
+-------------------------------
+
+With the timer of the drawn core, a 1 ms supply ramp at tt left vref at
+0.426 V after 12 ms (scratch deck on the schematic). The timer's mirror
+charged its node along with vdd, so it reached its trip level at 0.5 ms,
+with vdd at 0.9 V, while the bypass switches, NMOS with their sources on
+vcore, were barely on and vfilt stood at 0.42 V. Any ramp slower than
+about the timer's own period, and any slow dip, repeated it.
+
+The timer now counts only while the supply is good, and good is a ratio.
+A stack of 64 bypass switches in series, gates on vdd and source on vcore,
+takes twice the load copy's current from the timer's mirror. While it can
+pass that current, each switch passes at least 130 times the load copy's
+current, 16 times the timer's. Below that, an nfet_01v8_lvt holds the timer
+empty and a PMOS holds the bypass gate at vdd. A dip too fast for the
+detector is caught by a kick from vdd on the timer, like the code kicks, at
+the rising edge. The trips are 1.36, 1.37 and 1.40 V at tt, slow and fast
+(bench ``line``), and every supply event of benches ``ramp`` and ``dip``
+now ends within 1% of the DC value (see the datasheet).
+
+A long replica carried more than a short switch
+-----------------------------------------------
+
+The first replica was one nfet_01v8_lvt of W 0.42 um and L 9.6 um, 1/64 of
+a switch by W/L. A scratch device sweep with the source at 0.7 V found it
+passing 1/3 to 1/65 of a switch's current, and one of L 1.2 um passed more
+than the switch at the slow corner: the halo implant raises the threshold
+of the shortest devices. A stack of identical switches has no such error,
+and its body effect only weakens it. 64 in series pass 1/66 to 1/92 of one
+switch at tt, slow, fast, sf and fs, 0 C (the same sweep).
+
+The detector's comparator leaked at fs, 0 C
+-------------------------------------------
+
+An lvt PMOS of L 0.5 um, with its gate on the detector node and the load
+copy's current below it, held good high from 0.6 to 1.2 V at fs, 0 C
+(scratch DC sweep, schematic): its leakage at a source-gate voltage of a
+few millivolts beat the load copy's picoamps. A standard PMOS instead
+moved the rising trip at sf, 0 C from 1.33 to 1.57 V, since its own
+threshold then set the trip. The comparator is an lvt PMOS of L 2 um over
+half the load copy's current, which reads bad from 0.7 V up at fs, 0 C.
+
+Detector mirrors and the line sensitivity
+-----------------------------------------
+
+The detector's current flows into vcore, so its mirror's output
+conductance became line sensitivity: 0.347 %/V at fast against 0.228 %/V
+before (bench ``line``, schematic). Mirrors of L 4 um brought it to
+0.290 %/V, but their 0.6 pF of gates, charged by 29 pA at slow and code 0,
+held the timer's mirror back for several milliseconds after a dip, and
+bench ``rearm`` found the bypass still closed 6 ms after it. A long
+reference beside the short diode passed only 1/6 to 1/20 of its current,
+so the mirrors are back to one size, W 0.42 um and L 1 um.
+
+A native emptying the timer leaked half its current
+---------------------------------------------------
+
+The timer's first emptying device was a native of W 1 um and L 4 um, like
+the kicks' pull-downs. At slow, code 0 it carried 169 pA with its gate at
+0 V, against 320 pA from the timer's eight fingers (scratch transient,
+schematic), so the timer ran at half speed. It is an nfet_01v8_lvt of the
+kicks' size now, which leaks femtoamps.
+
+A 128-switch stack slowed every DC sweep
+----------------------------------------
+
+The first stack had 128 switches against one load copy's current. A DC
+sweep of code at two supplies took 214 s at tt against 66 s with the
+earlier core (scratch deck, schematic), and bench ``trim_dc`` runs 30
+samples of such sweeps. 64 switches against two load copies give the same
+ratio, and the sweep took 59 s.
+
+The detector's current moved the trim
+-------------------------------------
+
+Two load copies' current into vcore act like 2/16 less load width, and the
+trimmed code at tt went from 13 to 9, with tc_box at 40 ppm/C (bench
+``tc``, schematic). The load is 8.2 um wider, two copies' worth.
+
+vref slow after a dip at slow, code 0
+-------------------------------------
+
+Judged against its DC value, vref took 2.04 ms from the start of the
+200 us dip at slow, code 0 (bench ``rearm``, core extracted), over the
+2 ms of row ``dip_settle``. In the dip the base units conducted backwards
+into the collapsed vdd and vcore fell to 0.4 V. When the bypass closed
+again the ladder shared its charge with vcore, and 0.39 nA had to recharge
+about 3 pF. The base units now reach vdd through an always-on hvt switch,
+as the trim units do through theirs, so vcore holds through a short dip.
+vref is back in 0.25 ms (the same bench).
+
+Bypass opened early with a 5 us time step
+-----------------------------------------
+
+Bench ``dip`` with a maximum step of 5 us found the bypass open 19 us after
+a 2 us dip at fast with vfilt 8.9 mV off vcore. The same run with a 1 us
+step opened it 0.13 ms later with 2.4 uV. The kick and the timer act within
+microseconds at fast, so benches ``ramp``, ``dip``, ``startup`` and
+``rearm`` run with a 1 us maximum step.
+
+A DC sweep through the supply-good trip stalled
+-----------------------------------------------
+
+The stall just above the trip first found the trip with a DC sweep from
+the operating point down to 0.8 V. At tt it was still in gmin stepping
+after several minutes. It now reads the trip from a 20 ms ramp. Bench
+``line`` sweeps from 2.0 V down to 1.0 V and back, which converges.
+
+New rows ran into the spine bus
+-------------------------------
+
+The first layout of the detector put its devices in the existing rows out
+to x = 133 um, across the metal2 spines that start at 105 um. LVS found
+vdd shorted to code2 and DRC metal2 spacing errors. The mirrors and the
+detector now have a PMOS and an NMOS row of their own below the others.
+
 Divider of the specified gain-of-two buffer
 -------------------------------------------
 
