@@ -41,8 +41,9 @@ let vref_no_load_v = v(vref)
 echo "vref_no_load_v = $&vref_no_load_v"
 
 * DC LOAD
-* The sweep reaches past the ramp's 40 uA, since bench/load.py reads vref at every load of the transient from it.
-dc vload_set 0 120u 400n
+* The sweep reaches past the ramp's 40 uA, since bench/load.py reads vref at every load of the transient from it,
+* between points 1 uA apart.
+dc vload_set 0 120u 1u
 let load_current = i(vload_sense)
 wrdata load_dc.txt load_current v(vref)
 let drop = (v(vref)[0] - v(vref)) / v(vref)[0]

@@ -216,27 +216,41 @@ def good_trip(supplies, good, bad, rising):
     return trip
 
 
-def post_line(folder, target):
-    code, supplies, values = trimmed_sweep(folder, "vref_code.txt", 1, "vref_supply.txt", target)
-    print(f"code = {code}")
-    print(f"ls_pct_per_v = {line_pct_per_v(supplies, values):.5f}")
+# Bench line's supply ramp: down from 2.0 V to 1.0 V by this time, held, and up again from LINE_RAMP_UP
+LINE_RAMP_DOWN = 20e-3
+LINE_RAMP_UP = 21e-3
 
-    down = read_columns(os.path.join(folder, "good_down.txt"), 4)
-    up = read_columns(os.path.join(folder, "good_up.txt"), 4)
-    fall = good_trip([row[0] for row in down], [row[3] for row in down], [row[4] for row in down], False)
-    rise = good_trip([row[0] for row in up], [row[3] for row in up], [row[4] for row in up], True)
-    vcore_at_fall = interpolate([-row[0] for row in down], [row[2] for row in down], -fall)
-    print(f"good_rise_v = {rise:.4f}")
-    print(f"good_fall_v = {fall:.4f}")
-    print(f"good_fall_margin_v = {fall - vcore_at_fall:.4f}")
-    vref_down = {round(row[0], 4): row[1] for row in down if row[0] >= 1.6 - 1e-6}
-    vref_up = {round(row[0], 4): row[1] for row in up if row[0] >= 1.6 - 1e-6}
-    if not vref_down or sorted(vref_down) != sorted(vref_up):
-        raise MeasureError("the sweeps down and up do not cover the same supplies from 1.6 V")
-    gap = max(abs(vref_down[supply] - vref_up[supply]) for supply in vref_down)
+
+def post_line(folder, target):
+    search = read_columns(os.path.join(folder, "vref_code.txt"), 1)
+    code = sar_pick([row[1] for row in search], target)
+    deck_code = read_figures(os.path.join(folder, "run.log"), ["code_deck"])["code_deck"]
+    if int(round(deck_code)) != code:
+        raise MeasureError(f"the deck swept the supply at code {deck_code:g}, the search picks {code}")
+    print(f"code = {code}")
+
+    down = {round(row[0], 4): row[1] for row in read_columns(os.path.join(folder, "supply_down.txt"), 1)}
+    up = {round(row[0], 4): row[1] for row in read_columns(os.path.join(folder, "supply_up.txt"), 1)}
+    if sorted(down) != sorted(up) or min(down) > 1.6 + 1e-6 or max(down) < 2.0 - 1e-6:
+        raise MeasureError("the sweeps down and up do not both cover 1.6 to 2.0 V at the same supplies")
+    supplies = sorted(down)
+    print(f"ls_pct_per_v = {line_pct_per_v(supplies, [down[supply] for supply in supplies]):.5f}")
+    gap = max(abs(down[supply] - up[supply]) for supply in supplies)
     print(f"updown_uv = {gap * 1e6:.2f}")
     if gap > UPDOWN_LIMIT:
         raise MeasureError(f"vref differs by {gap * 1e3:.3f} mV between the sweeps down and up")
+
+    ramp = read_columns(os.path.join(folder, "good_ramp.txt"), 4)
+    falling = [row for row in ramp if row[0] <= LINE_RAMP_DOWN]
+    rising = [row for row in ramp if row[0] >= LINE_RAMP_UP]
+    if len(falling) < 2 or len(rising) < 2:
+        raise MeasureError("the supply ramp is too short")
+    fall = good_trip([row[1] for row in falling], [row[3] for row in falling], [row[4] for row in falling], False)
+    rise = good_trip([row[1] for row in rising], [row[3] for row in rising], [row[4] for row in rising], True)
+    vcore_at_fall = interpolate([-row[1] for row in falling], [row[2] for row in falling], -fall)
+    print(f"good_rise_v = {rise:.4f}")
+    print(f"good_fall_v = {fall:.4f}")
+    print(f"good_fall_margin_v = {fall - vcore_at_fall:.4f}")
 
 
 def post_startup(folder, tolerance):

@@ -68,9 +68,15 @@ set final = $&final
 
 * EVENT
 * A 1 us step resolves the 1 us edges and the kick that follows them. At 5 us the bypass opened 0.1 ms
-* early after a 2 us dip at fast.
+* early after a 2 us dip at fast. A ramp of 10 ms or longer moves vdd by at most 1.8 mV in 10 us, and takes
+* a 10 us step.
+let tmax = 1e-6
+if $ramp_s ge 10e-3
+  let tmax = 10e-6
+end
+set tmax = $&tmax
 save vdd vref xfix.xtop.vcore xfix.xtop.vfilt xfix.xtop.xcore.bypass
-tran 1u $stop 0 1u uic
+tran $tmax $stop 0 $tmax uic
 wrdata ramp.txt v(vdd) v(vref) v(xfix.xtop.vcore) v(xfix.xtop.vfilt) v(xfix.xtop.xcore.bypass)
 echo "vref_dc_v = $vref_dc"
 echo "switch_vth_v = $switch_vth"

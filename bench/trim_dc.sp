@@ -29,12 +29,20 @@ if bypass_gate_v gt 0.35
   quit 1
 end
 
-* comparator offset at code 13, with atest stepped past vref
+* comparator offset at code 13: atest stepped past vref in 1 mV steps over 12 mV either side, then in
+* 0.1 mV steps over 1.5 mV either side of the first trip (where the comparator never trips, offset.txt
+* holds no trip, and the post fails)
 alter vtest_en dc = $&vdd_level
 op
 let start = v(xfix.xtop.sig) - 0.012
 let stop = v(xfix.xtop.sig) + 0.012
-dc vforce $&start $&stop 0.1m
+let half = vdd_level / 2
+set half = $&half
+dc vforce $&start $&stop 1m
+meas dc coarse_trip when v(cmp)=$half cross=1
+let fine_start = coarse_trip - 1.5m
+let fine_stop = coarse_trip + 1.5m
+dc vforce $&fine_start $&fine_stop 0.1m
 wrdata offset.txt v(cmp) v(xfix.xtop.sig)
 .endc
 .end

@@ -425,6 +425,64 @@ to x = 133 um, across the metal2 spines that start at 105 um. LVS found
 vdd shorted to code2 and DRC metal2 spacing errors. The mirrors and the
 detector now have a PMOS and an NMOS row of their own below the others.
 
+Sign-off runs slowed by the detector
+------------------------------------
+
+The first sign-off run with the supply-good detector was stopped after 60
+minutes, short of the supply-event benches. Every DC point of the whole
+circuit ends in gmin stepping under the configuration's solver settings
+(ngspice in its HSPICE compatibility mode), as before the detector, and the
+64 switches of the stack made each point slower: a mismatch sample of bench
+``trim_dc`` took 265 to 278 s against 148 to 154 s at commit 9a977b4
+(``signoff sim`` with two samples at tt, on the same machine). In scratch
+decks the core alone converged at every point with an ideal supply, and
+failed with the benches' 10 ohm supply resistor. With the core stubbed by
+ideal sources, taking out the test mux, the buffer or the bias each cured
+it, and so did swapping drain and source of the mux's vfilt switch. With
+the real core, an ideal supply and ideal bias lines, the buffer alone made
+every point fail. No setting of reltol (1e-4 to 1e-2), abstol,
+vntol, pivtol or itl2 (up to 1000) changed it. The cause was not found.
+Bench ``line`` had grown to 586 points and its 30 mismatch samples for
+``good_rise_mc`` to hours. The benches now do the same checks with fewer
+points:
+
+- ``line`` sweeps vdd only at the code that the search picks (found in the
+  deck, and checked by the post against its own pick). A DC sweep from
+  2.0 V down to 1.0 V and back in 20 mV steps took 10 minutes at fast and
+  more than 17 at tt and slow, and below the falling trip, where the bypass
+  is closed, ngspice fell back on its transient operating point at 10 to
+  28 points of each corner: vref read 0.31 V and 0.41 V at 1.32 and 1.30 V
+  at fast, and the falling trip was read at 1.236 V, where the trip lies
+  near 1.39 V (``signoff sim`` of bench ``line``, stopped at tt and slow).
+  The DC sweeps now run from 2.0 V to 1.6 V and back, for the line
+  sensitivity and the check that vref comes out the same both ways, and
+  both trips come from vdd ramped from 2.0 V to 1.0 V over 20 ms and back.
+  A lag of the detector can only lower the falling trip and raise the
+  rising one.
+- ``good_rise_mc`` takes its samples from a new bench ``good``, which reads
+  the rising trip from vdd ramped from 1.0 V to the corner's supply in
+  20 ms: 25 to 51 s a run. It read 1.3615, 1.3885 and 1.3935 V at tt,
+  slow and fast (``signoff sim``, no samples).
+- ``trim_dc`` finds the comparator's trip in 1 mV steps and then resolves
+  it in 0.1 mV steps over 1.5 mV either side, 56 points in place of 241,
+  with the same offsets and codes on two samples at tt.
+- ``load`` sweeps its DC load in 1 uA steps in place of 400 nA.
+- A DC point gives up direct iteration after 10 tries (itl2) in place of
+  200 and goes on to gmin stepping, and the solver is KLU. Twenty points of
+  a code sweep at tt took 29 s against 59 s, with the same vref to 1 uV
+  (scratch deck from bench ``trim_dc``, four runs side by side). In the
+  second sign-off run, still with the old settings, mismatch samples 22 and
+  26 of ``trim_dc`` fell back on the transient operating point at 12 and 19
+  codes of the normal-mode sweep, where vref read 0.16 to 0.60 V, and the
+  bench failed on its bypass check. Their decks with the new settings ran
+  both sweeps without a fallback, in 81 and 84 s.
+- Bench ``model``, whose reference is the whole circuit's code sweep at 0,
+  27 and 70 C, ran past its 10 minutes in that run; it now has 20.
+- Ramps of 10 ms and 100 ms take a 10 us step. At tt the 100 ms ramp read
+  0.0119 % and 0.214 mV against 0.0119 % and 0.112 mV with 1 us, and the
+  10 ms ramp 0.053 % and 0.073 mV against 0.053 % and 0.073 mV, in 59 and
+  15 s against 621 and 125 s.
+
 Divider of the specified gain-of-two buffer
 -------------------------------------------
 

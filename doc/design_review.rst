@@ -299,3 +299,164 @@ doc/crossings.rst, at the same commit.
      - row ``dip_settle``; every normal-mode bench prints
        ``bypass_gate_v`` from its operating point or run and fails if the
        bypass conducts
+
+Review of the drawn core
+------------------------
+
+The circuit that met the whole specification was rerun with decks kept out
+of the project: supply ramps and dips, DC and transient loads on vref,
+rejection against frequency at vcore, vfilt and vref, and .noise at vref
+(core extracted, the other blocks on their schematics). A second reading of
+the changed plan added findings 31 to 35. The failing cases quote those
+reviews. The figures in the last two columns come from the sign-off run
+named in the README's results, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 22
+     - The start-up timer raced the supply. The NMOS bypass switches, with
+       their sources on vcore, conduct only once vdd is a threshold above
+       vcore, but the timer kept pace with any ramp slower than about
+       0.3 ms and opened the bypass before vfilt had followed vcore: vref
+       at 0.257 V 16 ms into a 10 ms ramp at tt, and a slow dip never
+       re-armed.
+     - critical
+     - The timer counts only while the supply is good, and good is a
+       ratio (finding 31). Below it an nfet_01v8_lvt holds the timer empty
+       and a PMOS holds the bypass gate at vdd; a kick from vdd empties the
+       timer at a rising supply edge. The model's bypass hold follows the
+       same condition.
+     - bench ``ramp`` (rows ``ramp_1ms_vref``, ``ramp_vref``,
+       ``ramp_open``, ``stall_vref``, ``stall_open``) and bench ``dip``
+       (rows ``dip_vref``, ``dip_open``, ``dip_slow_vref``,
+       ``dip_slow_open``, ``dip_shallow_vref``, ``dip_shallow_open``) at
+       every corner; the planted fault
+       tests/faults/supply_good_removed.patch, caught by
+       ``ramp_1ms_vref``
+   * - 23
+     - Benches startup and rearm judged settling against their own last
+       sample, so a stranded vfilt read as settled.
+     - high
+     - Every settling figure is judged against the DC value at the same
+       code and corner, which each deck finds at its operating point
+       first; bench ``startup`` also fails when vref still moves over the
+       last tenth of its run.
+     - rows ``startup_settle``, ``dip_settle``, ``code_step_settle`` and
+       every row of benches ``ramp`` and ``dip``; tests/test_measure.py
+       (a stranded vref never settles)
+   * - 24
+     - filter_offset measured the solver's rshunt of 1e15 ohm on every
+       node, not junction leakage.
+     - medium
+     - Bench ``filter`` runs with no shunt (``.option rshunt=1e30`` in the
+       deck) and takes the larger offset at 0 and 70 C; the deck says so.
+     - row ``filter_offset`` at every corner
+   * - 25
+     - The core-alone bench loaded vfilt with a grounded 48 fF, though the
+       buffer's input device couples vfilt to its tail, which follows vdd.
+     - medium
+     - bench/psr_core.sp includes the buffer's netlist and its bias as
+       transistors, as a load on vfilt and not as a listed cell.
+     - row ``psr_100k`` of wander_volt_core
+   * - 26
+     - vref's own rejection was not published; it dipped to about 31 dB
+       near 4 kHz at slow.
+     - medium
+     - Bench ``psr`` prints vref's least rejection from 10 Hz to 1 MHz and
+       its frequency; the datasheet draws it beside vfilt's. The buffer's
+       gp node has 3.5 pF to vdd (design notes of the buffer).
+     - stretch row ``psr_vref`` (aim 40 dB) at every corner
+   * - 27
+     - The sourcing figure came from a buffer-only bench.
+     - medium
+     - Bench ``load`` sweeps a DC load out of vref on the whole circuit
+       and steps and ramps it; the README and the datasheet take their
+       load figures from it.
+     - rows ``buffer_source`` and ``load_step_settle`` at every corner
+   * - 28
+     - The specified gain-of-two buffer with its divider of two
+       diode-connected pfet_01v8_hvt was not built, on a hand estimate.
+     - medium
+     - Bench ``divider`` of the studies simulates the divider at 0.4 and
+       0.7 V targets at tt, slow and fast: it settles in 62 to 430 ms at
+       0 C at 0.7 V and in seconds at 0.4 V, against 2 ms. The unity-gain
+       buffer stays; the README and the datasheet say so.
+     - ``make studies``, recorded in the design notes (Divider of the
+       specified gain-of-two buffer)
+   * - 29
+     - Each kick capacitor had its kick node on the bottom plate, whose
+       substrate capacitance took most of the kick.
+     - low
+     - The kick nodes are on the top plates; the bottom plates sit on the
+       code lines and on vdd.
+     - row ``code_step_settle``; bench ``rearm``; ``make crossings`` at
+       ss, 1.6 V, 0 C with passives low
+   * - 30
+     - Every current follows the native's zero-VGS current (2.96 uA at sf,
+       70 C), and above 10 Hz vref's noise came from the buffer's class-AB
+       bias chain.
+     - low
+     - The bias is unchanged (next in line). The 3.5 pF on gp takes the
+       class-AB chain's noise out of the band near the crossover.
+     - stretch rows ``idd_corners`` and ``noise_hf``; supply current at
+       every crossing (doc/crossings.rst)
+   * - 31
+     - A supply-good level alone moves finding 22's race into the band
+       where the switches are weakly on, since a switch turns on
+       exponentially.
+     - critical
+     - A stack of 64 bypass switches in series, gates on vdd, takes twice
+       the load copy's current; good reads high only while the stack can
+       pass it, when one switch passes 66 to 92 times as much (a scratch
+       device sweep over the corners at 0 C), about 16 times the timer's
+       current.
+     - rows ``stall_vref`` and ``stall_open`` (a stall 50 mV below the
+       switches' threshold and one 20 mV above the trip, 5 ms each)
+   * - 32
+     - The rising trip could lie above 1.6 V at ss and sf, 0 C, leaving
+       the bypass closed, and hysteresis could give two DC solutions.
+     - high
+     - No hysteresis; an lvt PMOS of L 2 um over half the load copy's
+       current reads the stack, and the rising trip sits near 1.4 V at tt,
+       slow and fast.
+     - rows ``good_rise`` and ``good_fall_margin`` at every corner (bench
+       ``line``, vdd ramped down to 1.0 V and back up), and
+       ``good_rise_mc`` on 30 mismatch samples at slow (bench ``good``);
+       bench ``line`` also sweeps vdd at DC from 2.0 V to 1.6 V and back
+       and fails if vref differs between the two ways
+   * - 33
+     - A timer emptied by a nanoamp sink is left part-full by a dip of
+       10 to 100 us.
+     - high
+     - Below the good level an nfet_01v8_lvt empties the timer as fast as
+       vcore collapses, and the base units reach vdd through an always-on
+       switch, so vcore holds through a short dip.
+     - row ``dip_vref`` with holds of 2, 20 and 200 us and 1 ms; row
+       ``dip_shallow_vref`` (a dip to 1.0 V)
+   * - 34
+     - A second knob whose tilt ratio lies between 0 and the width trim's
+       forces the width trim to move against it.
+     - high
+     - No circuit change here. The study solves both knobs together with
+       15 mV of mismatch, for a length select, pfet_01v8 segments and a
+       gain trim, at tt, ss, ff, sf and fs.
+     - ``make studies``, recorded in the design notes (Second trim for the
+       temperature coefficient)
+   * - 35
+     - One sample 2 ms after the event can pass a weak remnant of
+       finding 22.
+     - medium
+     - Each supply-event row judges vref over the whole tail, from 2 ms
+       after vdd reaches its final value to the end, and the run lasts at
+       least 5 ms past the bypass opening; vfilt less vcore is taken where
+       the bypass gate falls through the switches' threshold. The time-step
+       check is in the design notes.
+     - rows ``*_vref`` (tail) and ``*_open`` of benches ``ramp`` and
+       ``dip``; design notes (Time step of the supply events)

@@ -211,29 +211,33 @@ def test_post_tc(tmp_path, monkeypatch, capsys):
     assert figure == pytest.approx(0.0007 * 48 / 49 / 0.6994 / 70 * 1e6, rel=0.01)
 
 
-def good_sweeps(folder, fall=1.36, rise=1.36, vcore=0.70, gap=0.0):
-    """Sweeps of bench line down from 2.0 V and up again, with good crossing bad at the given trips."""
-    down, up = [], []
-    for k in range(121):
-        supply = round(2.0 - 0.01 * k, 4)
-        good = supply if supply > fall else 0.0
-        down.append([supply, 0.7, vcore, good, supply - good])
-    for k in range(121):
-        supply = round(0.8 + 0.01 * k, 4)
-        good = supply if supply > rise else 0.0
-        up.append([supply, 0.7 + gap, vcore, good, supply - good])
-    write_pairs(os.path.join(folder, "good_down.txt"), down)
-    write_pairs(os.path.join(folder, "good_up.txt"), up)
+def good_sweeps(folder, fall=1.36, rise=1.36, vcore=0.70, gap=0.0, slope=0.0035):
+    """Files of bench line: DC sweeps from 2.0 V to 1.6 V and back in 20 mV steps, with vref rising by slope
+    volts per volt of supply, and a ramp from 2.0 V to 1.0 V over 20 ms, held 1 ms and back, sampled every
+    20 us, with good crossing bad at the given trips."""
+    supplies = [round(2.0 - 0.02 * k, 4) for k in range(21)]
+    write_pairs(os.path.join(folder, "supply_down.txt"), [[v, 0.7 + slope * (v - 1.8)] for v in supplies])
+    write_pairs(os.path.join(folder, "supply_up.txt"),
+                [[v, 0.7 + slope * (v - 1.8) + gap] for v in reversed(supplies)])
+    rows = []
+    for k in range(2051):
+        time = k * 20e-6
+        if time <= 20e-3:
+            supply, trip = 2.0 - time / 20e-3, fall
+        elif time <= 21e-3:
+            supply, trip = 1.0, fall
+        else:
+            supply, trip = 1.0 + (time - 21e-3) / 20e-3, rise
+        good = supply if supply > trip else 0.0
+        rows.append([time, supply, vcore, good, supply - good])
+    write_pairs(os.path.join(folder, "good_ramp.txt"), rows)
 
 
-def line_files(folder):
+def line_files(folder, deck_code=30):
     codes = linear_codes()
     write_pairs(os.path.join(folder, "vref_code.txt"), [[code, value] for code, value in enumerate(codes)])
-    rows = []
-    for code, value in enumerate(codes):
-        for supply in [1.6, 1.7, 1.8, 1.9, 2.0]:
-            rows.append([supply, value + 0.0035 * (supply - 1.8) * (1 if code == 30 else 2), code])
-    write_pairs(os.path.join(folder, "vref_supply.txt"), rows)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(f"code_deck = {deck_code}\n")
 
 
 def test_post_line(tmp_path, monkeypatch, capsys):
@@ -243,12 +247,20 @@ def test_post_line(tmp_path, monkeypatch, capsys):
     assert measure.main(["measure.py", "line", "0.700"]) == 0
     printed = capsys.readouterr().out
     assert "code = 30" in printed
-    assert float(printed.split("ls_pct_per_v = ")[1].split()[0]) == pytest.approx(0.0035 / 0.699 * 100, rel=1e-3)
-    # good steps from 0 to vdd between samples 10 mV apart: the crossing of good and bad is half way
-    assert figure(printed, "good_fall_v") == pytest.approx(1.305, abs=0.003)
-    assert figure(printed, "good_rise_v") == pytest.approx(1.405, abs=0.003)
-    assert figure(printed, "good_fall_margin_v") == pytest.approx(0.605, abs=0.003)
+    assert float(printed.split("ls_pct_per_v = ")[1].split()[0]) == pytest.approx(0.0035 / 0.7 * 100, rel=1e-3)
+    # good steps from 0 to vdd between samples 1 mV apart: the crossing of good and bad is half way
+    assert figure(printed, "good_fall_v") == pytest.approx(1.305, abs=0.002)
+    assert figure(printed, "good_rise_v") == pytest.approx(1.405, abs=0.002)
+    assert figure(printed, "good_fall_margin_v") == pytest.approx(0.605, abs=0.002)
     assert figure(printed, "updown_uv") == pytest.approx(0.0, abs=0.01)
+
+
+def test_post_line_other_code(tmp_path, monkeypatch):
+    # the deck swept the supply at another code than the search picks from its own code sweep
+    line_files(str(tmp_path), deck_code=31)
+    good_sweeps(str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "line", "0.700"]) == 1
 
 
 def test_post_line_two_solutions(tmp_path, monkeypatch):

@@ -30,14 +30,20 @@ It charges 0.5 pF with a copy of the core's own current: a sixteenth of the
 diode load, mirrored eight times, so its time follows the core's settling at
 every code and corner. The bypass gate then falls through a current-limited
 pull-down, its inverter ends the fall, and a small gate on vmid puts back the
-charge that the switches take, so vfilt ends within 0.31 mV of vcore at codes
-0 and 63 at tt, slow and fast (bench startup in the signoff run at commit
-c9ca83e, core extracted). The bypass
-closes again after a supply dip (its gate has 2 pF to vdd), after any edge of
-a code bit and at the end of test mode (each of these discharges the timer
-through a small MIM and an NMOS), and it stays closed while test_en is high.
-Once open it draws no current. Every normal-mode bench checks that the bypass
-is open.
+charge that the switches take.
+
+The timer counts only while the supply is good. A stack of 64 bypass
+switches in series, gates on vdd and source on vcore, takes twice the load
+copy's current; while it can pass that, each bypass switch passes some 16
+times the timer's current and fills its ladder node faster than the timer
+fills itself. Below that level the timer is held empty and the bypass gate
+at vdd, so a supply that ramps slowly, stalls or dips restarts the count
+from empty; a rising supply edge kicks the timer empty too. The rising trip
+has no hysteresis and lies near 1.4 V (see the datasheet). The bypass also
+closes after any edge of a code bit and at the end of test mode (each of
+these discharges the timer through a small MIM and an NMOS), and it stays
+closed while test_en is high. Once open it draws no current. Every
+normal-mode bench checks that the bypass is open.
 
 ## Results
 
