@@ -160,11 +160,29 @@ def split_by_code(rows):
     return groups
 
 
+def normal_mode_sweep(folder):
+    """vref at each code in normal mode from the sweep up, with each code where the bypass read closed (a
+    point that ngspice's transient fallback left) taken from the sweep down instead."""
+    up = read_columns(os.path.join(folder, "vref_test_off.txt"), 2)
+    if len(up) != CODES:
+        raise MeasureError(f"expected {CODES} codes in normal mode, found {len(up)}")
+    values = [row[1] for row in up]
+    closed = [code for code, row in enumerate(up) if row[2] > BYPASS_OFF_V]
+    if closed:
+        down = {int(round(row[0])): row for row in read_columns(os.path.join(folder, "vref_test_off_down.txt"), 2)}
+        if sorted(down) != list(range(CODES)):
+            raise MeasureError("the sweep down in normal mode does not cover codes 0 to 63")
+        for code in closed:
+            if down[code][2] > BYPASS_OFF_V:
+                raise MeasureError(f"the bypass reads closed at code {code} in normal mode, both ways")
+            values[code] = down[code][1]
+    return values, len(closed)
+
+
 def post_trim_dc(folder, target):
     test_on = [row[1] for row in read_columns(os.path.join(folder, "vref_test_on.txt"), 1)]
-    test_off = [row[1] for row in read_columns(os.path.join(folder, "vref_test_off.txt"), 1)]
-    if len(test_off) != CODES:
-        raise MeasureError(f"expected {CODES} codes in normal mode, found {len(test_off)}")
+    test_off, from_down = normal_mode_sweep(folder)
+    print(f"codes_from_sweep_down = {from_down}")
     sweep = read_columns(os.path.join(folder, "offset.txt"), 2)
     supply = float(os.environ["SIGNOFF_VDD"])
     signal = sweep[0][2]

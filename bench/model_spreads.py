@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import CODES, MeasureError, read_columns  # noqa: E402
+from measure import CODES, MeasureError, normal_mode_sweep  # noqa: E402
 from model import BASE_UNITS, polyfit  # noqa: E402
 
 NAMES = ("a", "b", "offset")
@@ -15,9 +15,7 @@ NAMES = ("a", "b", "offset")
 
 def sample_figures(folder):
     """a and b of vref = a + b ln(5 + code) in normal mode at 27 C, and the comparator offset, of one sample."""
-    vref = [row[1] for row in read_columns(os.path.join(folder, "vref_test_off.txt"), 1)]
-    if len(vref) != CODES:
-        raise MeasureError(f"{folder}: expected {CODES} codes, found {len(vref)}")
+    vref = normal_mode_sweep(folder)[0]
     a, b = polyfit([math.log(BASE_UNITS + code) for code in range(CODES)], vref, 1)
     path = os.path.join(folder, "post.log")
     if not os.path.isfile(path):

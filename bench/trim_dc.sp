@@ -19,14 +19,17 @@ option numdgt=7
 * vref against code, in test mode and in normal mode
 dc vsel 0 63 1
 wrdata vref_test_on.txt v(vref)
+* In normal mode some mismatch samples stall in gmin stepping at one code, and ngspice falls back on its
+* transient operating point, which is no DC solution: there the bypass reads closed. The sweep then runs
+* again from code 63 down, and the post takes each such code from it, or fails if it reads closed there too.
 alter vtest_en dc = 0
 dc vsel 0 63 1
-wrdata vref_test_off.txt v(vref)
+wrdata vref_test_off.txt v(vref) v(xfix.xtop.xcore.bypass)
 let bypass_gate_v = vecmax(v(xfix.xtop.xcore.bypass))
 echo "bypass_gate_v = $&bypass_gate_v"
 if bypass_gate_v gt 0.35
-  echo "trim_dc: the filter bypass conducts in normal mode"
-  quit 1
+  dc vsel 63 0 -1
+  wrdata vref_test_off_down.txt v(vref) v(xfix.xtop.xcore.bypass)
 end
 
 * comparator offset at code 13: atest stepped past vref in 1 mV steps over 12 mV either side, then in

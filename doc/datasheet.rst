@@ -297,12 +297,207 @@ are silent in transient. The 10 Hz to 100 kHz band misses its aim of
 its crossover. The DC load is specified at 200 nA, and the buffer sources at least 20.5 uA
 at every corner before vref has fallen 1 %.
 
+Figures of the supply-good core
+-------------------------------
+
+The table above was taken before the start-up timer gained its
+supply-good condition and the buffer its 3.5 pF on gp. The figures below
+come from ``signoff run`` on a clean clone at 9d3ce7d (core extracted, the
+other blocks on their schematics), whose solver settings (itl2 of 10, KLU)
+have since been reverted, where that run measured them; that run did not
+end SIGNOFF PASS (signoff/pending, ci_time). The load figures come from the
+second sign-off run of the design notes (Sign-off runs slowed by the
+detector), with itl2 of 200.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Supply current, test mode off, code 63
+     - 0.218 uA
+     - 0.0225 uA
+     - 2.62 uA
+     - 0.5 uA at tt (aim 0.25)
+   * - Box TC after trim, 0 to 70 C
+     - 32.4 ppm/C
+     - 57.9 ppm/C
+     - 5.4 ppm/C
+     - 200 ppm/C (aim 100)
+   * - vref after the search, 27 C
+     - 0.69901 V
+     - 0.69843 V
+     - 0.69887 V
+     - 0.6895 to 0.7105 V
+   * - Line sensitivity, 1.6 to 2.0 V, at the picked code
+     - 0.447 %/V
+     - 0.425 %/V
+     - 0.455 %/V
+     - 1 %/V
+   * - Supply rejection at vfilt, 100 kHz
+     - 53.2 dB
+     - 54.7 dB
+     - 59.8 dB
+     - 30 dB
+   * - vref's least supply rejection, 10 Hz to 1 MHz
+     - 44.2 dB
+     - 44.1 dB
+     - 43.0 dB
+     - 40 dB (aim)
+   * - Start-up to 1 %, 100 us ramp, code 13
+     - 0.10 ms
+     - 1.15 ms
+     - 0.08 ms
+     - 2 ms
+   * - Rising trip of the supply-good condition, at the picked code (10 to 14)
+     - 1.358 V
+     - 1.385 V
+     - 1.399 V
+     - 1.50 V
+   * - Rising trip, mean less and plus 3 sigma of 30 mismatch samples, code 13
+     -
+     - 1.345 V, 1.453 V
+     -
+     - 1.50 V
+   * - Falling trip less vcore
+     - 0.644 V
+     - 0.556 V
+     - 0.700 V
+     - at least 0.25 V
+   * - DC load sourced with vref within 1 %, whole circuit
+     - 61.7 uA
+     - 30.9 uA
+     - 98.0 uA
+     - 200 nA
+   * - Back within 1 % after a 0 to 200 nA load step
+     - 51 us
+     - 435 us
+     - 3.5 us
+     - 2 ms
+   * - vref noise, 0.1 to 10 Hz, estimate from .noise
+     - 25.9 uV rms
+     - 20.5 uV rms
+     - 20.2 uV rms
+     - 20 uV rms (aim, missed)
+   * - vref noise, 10 Hz to 100 kHz, estimate from .noise
+     - 97.7 uV rms
+     - 77.2 uV rms
+     - 99.0 uV rms
+     - 150 uV rms (aim)
+   * - Settling after a dip to 0.4 V for 200 us
+     - 0.23 ms
+     - 0.25 ms
+     - 0.23 ms
+     - 2 ms
+   * - vfilt less vcore at DC, junction leakage alone, worse of 0 and 70 C
+     - 0.086 mV
+     - 0.132 mV
+     - 0.056 mV
+     - 0.5 mV
+
+The trips come from vdd ramped from 2.0 V to 1.0 V over 20 ms and back
+(bench ``line``), so a lag of the detector can only lower the falling trip
+and raise the rising one. The supply-good condition adds about 18 nA at tt:
+the same bench gave 0.200 uA with the earlier core and this buffer
+(design notes of the buffer).
+
+Supply events
+-------------
+
+Each event below starts the part, or re-arms it, at code 13. The first
+figure is the largest error of vref against its DC value at the same code
+and corner from 2 ms after vdd reaches its final value to the end of the
+run, at least 5 ms after the bypass opens (limit 1 %); the second is vfilt
+less vcore where the bypass gate falls through the switches' threshold, or
+at the gate's highest point if it never reaches it (limit 1.4 mV). Benches
+``ramp`` and ``dip`` in the same run on the clean clone at 9d3ce7d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - tt: tail (%), opening (mV)
+     - slow
+     - fast
+   * - Ramp 0 to vdd in 10 us
+     - 0.0098 %, 0.0044 mV
+     - 0.0751 %, 0.0125 mV
+     - 0.0004 %, 0.0044 mV
+   * - Ramp in 100 us
+     - 0.0091 %, 0.0045 mV
+     - 0.0433 %, 0.0123 mV
+     - 0.0003 %, 0.0046 mV
+   * - Ramp in 1 ms
+     - 0.2003 %, 0.0309 mV
+     - 0.0338 %, 0.012 mV
+     - 0.0003 %, 0.0096 mV
+   * - Ramp in 10 ms
+     - 0.0532 %, 0.0804 mV
+     - 0.4233 %, 0.0016 mV
+     - 0.0002 %, 0.2021 mV
+   * - Ramp in 100 ms
+     - 0.0119 %, 0.214 mV
+     - 0.0842 %, 0.0149 mV
+     - 0.0001 %, 0.2254 mV
+   * - 100 us ramp, 5 ms stall 50 mV below the switches' threshold
+     - 0.0043 %, 0.0062 mV
+     - 0.1919 %, 0.0427 mV
+     - 0.0003 %, 0.0051 mV
+   * - 100 us ramp, 5 ms stall 20 mV above the rising trip
+     - 0.0795 %, 0.052 mV
+     - 0.0284 %, 0.021 mV
+     - 0.0008 %, 0.0049 mV
+   * - Dip to 0.4 V, 1 us edges, held 2 us
+     - 0.0092 %, 0.0048 mV
+     - 0.0422 %, 0.0136 mV
+     - 0.0004 %, 0.006 mV
+   * - Dip to 0.4 V, 1 us edges, held 20 us
+     - 0.0093 %, 0.0043 mV
+     - 0.0432 %, 0.0137 mV
+     - 0.0004 %, 0.0034 mV
+   * - Dip to 0.4 V, 1 us edges, held 200 us
+     - 0.0093 %, 0.0056 mV
+     - 0.0434 %, 0.0138 mV
+     - 0.0004 %, 0.0034 mV
+   * - Dip to 0.4 V, 1 us edges, held 1 ms
+     - 0.0094 %, 0.0043 mV
+     - 0.0431 %, 0.0137 mV
+     - 0.0004 %, 0.0037 mV
+   * - Dip to 0.4 V, 1 ms edges, held 1 ms
+     - 0.1277 %, 0.0451 mV
+     - 0.6495 %, 0.1314 mV
+     - 0.0004 %, 0.0082 mV
+   * - Dip to 1.0 V, 1 us edges, held 200 us
+     - 0.0087 %, 0.0085 mV
+     - 0.0382 %, 7.5175 mV
+     - 0.0004 %, 0.0061 mV
+
+At slow the shallow dip left the bypass open in this run and the second
+figure was taken in the dip; with itl2 of 200 it read 0.282 mV. It stays
+listed in signoff/pending (dip_shallow_open).
+
+Buffer
+------
+
+The buffer departs from the specified one: the specification asks for a
+gain of two with a feedback divider of two diode-connected
+pfet_01v8_hvt, and wander-volt runs its core at the 0.700 V target and
+closes the buffer at unity gain. Simulated on its own, that divider takes
+62 to 430 ms at 0 C to settle to 1 % at a 0.7 V target and seconds at
+0.4 V, against 2 ms, and at a 0.4 V target the lower device's well leaks
+308 fA at 70 C, which raises vref by 6 to 27 mV (``make studies`` at
+ba33ae3; design notes, Divider of the specified gain-of-two buffer).
+
 Curves
 ------
 
 The curves are drawn by the scripts in doc/plots/ (``make plots``) from the
-files that the benches wrote in the same sign-off run at a8e3679, with the
-core extracted.
+files that the benches wrote in the sign-off run on the clean clone at
+9d3ce7d (supply-good core extracted, solver settings itl2 of 10 and KLU,
+since reverted; the run did not end SIGNOFF PASS).
 
 .. figure:: vref_temperature.png
 
@@ -314,7 +509,7 @@ core extracted.
 
 .. figure:: rejection.png
 
-   Supply rejection at vfilt and at vcore against frequency, normal mode, code 13 (bench psr).
+   Supply rejection at vref, vfilt and vcore against frequency at tt, slow and fast, normal mode, code 13 (bench psr).
 
 .. figure:: startup.png
 
@@ -400,6 +595,11 @@ sign-off run:
      - 0.86 mV
      - 0.65 mV
      - 1.10 mV
+
+The model's bypass hold follows the supply-good condition: the supply is
+good while vdd exceeds vcore by GOOD_HEADROOM (0.66 V, an estimate from the
+trips near 1.36 to 1.40 V, not fitted), the filter is bypassed while it is
+not, and the hold starts again when it turns good.
 
 The trimmed vref of the model at every 5 C from 0 to 70 C, and the sample
 figures, are in Model sweep (doc/model_sweep.rst).

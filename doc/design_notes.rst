@@ -467,21 +467,102 @@ points:
   it in 0.1 mV steps over 1.5 mV either side, 56 points in place of 241,
   with the same offsets and codes on two samples at tt.
 - ``load`` sweeps its DC load in 1 uA steps in place of 400 nA.
-- A DC point gives up direct iteration after 10 tries (itl2) in place of
-  200 and goes on to gmin stepping, and the solver is KLU. Twenty points of
-  a code sweep at tt took 29 s against 59 s, with the same vref to 1 uV
-  (scratch deck from bench ``trim_dc``, four runs side by side). In the
-  second sign-off run, still with the old settings, mismatch samples 22 and
-  26 of ``trim_dc`` fell back on the transient operating point at 12 and 19
-  codes of the normal-mode sweep, where vref read 0.16 to 0.60 V, and the
-  bench failed on its bypass check. Their decks with the new settings ran
-  both sweeps without a fallback, in 81 and 84 s.
+- A DC point that gave up direct iteration after 10 tries (itl2) in place
+  of 200, with the KLU solver, took half the time: twenty points of a code
+  sweep at tt in 29 s against 59 s, with the same vref to 1 uV (scratch
+  deck from bench ``trim_dc``, four runs side by side). On the clean clone
+  at 9d3ce7d, though, 9 of the 30 mismatch samples of ``trim_dc`` fell back
+  on the transient operating point, bench ``model`` failed at slow, bench
+  ``load`` at slow returned a DC sweep whose load currents did not ascend,
+  and ``dip_shallow_open`` read 7.52 mV at slow (see the next note). The
+  configuration is back on itl2 of 200 and the Sparse solver, with which
+  the second sign-off run lost 2 of the 30 samples (22 and 26, at 12 and
+  19 codes) and no other run to the solver. Bench ``trim_dc`` now sweeps normal mode a
+  second time, from code 63 down, when a point of the first sweep reads
+  the bypass closed, and takes such codes from it; it fails if a code
+  reads closed both ways.
 - Bench ``model``, whose reference is the whole circuit's code sweep at 0,
   27 and 70 C, ran past its 10 minutes in that run; it now has 20.
 - Ramps of 10 ms and 100 ms take a 10 us step. At tt the 100 ms ramp read
   0.0119 % and 0.214 mV against 0.0119 % and 0.112 mV with 1 us, and the
   10 ms ramp 0.053 % and 0.073 mV against 0.053 % and 0.073 mV, in 59 and
   15 s against 621 and 125 s.
+
+A shallow dip at slow read by two solvers
+----------------------------------------
+
+Row ``dip_shallow_open`` (a dip from 1.6 V to 1.0 V with 1 us edges, held
+200 us, at slow) read 0.282 mV in the second sign-off run and 7.52 mV on
+the clean clone at 9d3ce7d, whose only change for this bench was itl2 of
+10 and the KLU solver. In the second run the detector read the dip and the
+bypass closed and opened again; on the clean clone the bypass gate never
+rose, vfilt held 0.702 to 0.705 V on the ladder through the dip while
+vcore fell to 0.632 V, and the post, which takes vfilt less vcore at the
+gate's highest point when the gate never reaches the switches' threshold,
+took it in the dip. vref was within 0.038 % of its DC value over the whole
+tail in both runs. The falling trip at slow lies near 1.25 V (bench
+``line``, ramp of 50 mV per ms), so a 200 us dip to 1.0 V at 1.6 V
+lies close to what the detector sees in time; which way it goes moved with
+the solver. Not yet resolved: whether the detector must see every dip
+below its trip, and how the row judges a dip that leaves the bypass open,
+are open, and the row stays listed in signoff/pending until they are
+settled on the circuit.
+
+Time step of the supply events
+------------------------------
+
+Benches ``ramp`` and ``dip`` run with a largest time step of 1 us, and
+ramps of 10 ms and longer with 10 us. The runs below were repeated with
+the largest step quartered (0.25 us and 2.5 us), from the decks of the
+second sign-off run (commit 6be8f29 with the bench changes of 9d3ce7d under
+way, itl2 of 200 and the Sparse solver), each against the same deck with
+its own step; stall 2 was run with both steps, since its run in that
+sign-off had stopped on a deck error. The verdict of every row is the
+same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Corner
+     - vfilt less vcore at the opening, step / quartered (mV)
+     - Largest error of the tail, step / quartered (%)
+   * - 1 ms ramp
+     - slow
+     - 0.0120 / 0.0120
+     - 0.0340 / 0.0342
+   * - 1 ms ramp
+     - fast
+     - 0.0096 / 0.0090
+     - 0.0003 / 0.0003
+   * - stall 1 (50 mV below the switches' threshold)
+     - slow
+     - 0.0427 / 0.0429
+     - 0.1920 / 0.1932
+   * - stall 1
+     - fast
+     - 0.0051 / 0.0051
+     - 0.0003 / 0.0003
+   * - stall 2 (20 mV above the rising trip)
+     - slow
+     - 0.0210 / 0.0210
+     - 0.0286 / 0.0292
+   * - stall 2
+     - fast
+     - 0.0058 / 0.0058
+     - 0.0008 / 0.0008
+   * - 10 ms ramp
+     - fast
+     - 0.8892 / 0.8892
+     - 0.0002 / 0.0002
+   * - 100 ms ramp
+     - fast
+     - 0.6845 / 0.6845
+     - 0.0001 / 0.0001
+
+The limits are 1.4 mV and 1 %. At tt the 100 ms ramp moved from 0.112 mV
+with a 1 us step to 0.214 mV with 10 us (``signoff sim``, see the note
+above), within the same verdict.
 
 Divider of the specified gain-of-two buffer
 -------------------------------------------

@@ -155,7 +155,8 @@ def test_settle_time_never():
 def trim_dc_files(folder, offset):
     codes = linear_codes()
     write_pairs(os.path.join(folder, "vref_test_on.txt"), [[code, value] for code, value in enumerate(codes)])
-    write_pairs(os.path.join(folder, "vref_test_off.txt"), [[code, value + 0.0001] for code, value in enumerate(codes)])
+    write_pairs(os.path.join(folder, "vref_test_off.txt"),
+                [[code, value + 0.0001, 5e-8] for code, value in enumerate(codes)])
     refs = [0.6895 + 0.0001 * k for k in range(121)]
     write_pairs(os.path.join(folder, "offset.txt"),
                 [[ref, 1.8 if ref < 0.6955 - offset else 0.0, 0.6955] for ref in refs])
@@ -321,6 +322,48 @@ def test_post_startup_still_moving(tmp_path, monkeypatch):
     write_log(tmp_path / "run.log", {"vref_dc_v": 0.7})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "startup", "0.01"]) == 1
+
+
+def test_post_trim_dc_point_from_sweep_down(tmp_path, monkeypatch, capsys):
+    # code 40 of the sweep up was left by the transient fallback: bypass closed and vref far off
+    trim_dc_files(str(tmp_path), 0.0)
+    codes = linear_codes()
+    up = [[code, value + 0.0001, 5e-8] for code, value in enumerate(codes)]
+    up[40] = [40, 0.31, 1.8]
+    write_pairs(tmp_path / "vref_test_off.txt", up)
+    write_pairs(tmp_path / "vref_test_off_down.txt",
+                [[code, codes[code] + 0.0001, 5e-8] for code in reversed(range(64))])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "trim_dc", "0.700"]) == 0
+    printed = capsys.readouterr().out
+    assert figure(printed, "codes_from_sweep_down") == 1
+    assert figure(printed, "max_step_pct") == pytest.approx(0.0013 / 0.7 * 100, rel=1e-3)
+
+
+def test_post_trim_dc_closed_both_ways(tmp_path, monkeypatch):
+    trim_dc_files(str(tmp_path), 0.0)
+    codes = linear_codes()
+    up = [[code, value + 0.0001, 5e-8] for code, value in enumerate(codes)]
+    up[40] = [40, 0.31, 1.8]
+    down = [[code, codes[code] + 0.0001, 5e-8] for code in reversed(range(64))]
+    down[63 - 40] = [40, 0.29, 1.8]
+    write_pairs(tmp_path / "vref_test_off.txt", up)
+    write_pairs(tmp_path / "vref_test_off_down.txt", down)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "trim_dc", "0.700"]) == 1
+
+
+def test_post_trim_dc_no_sweep_down(tmp_path, monkeypatch):
+    trim_dc_files(str(tmp_path), 0.0)
+    codes = linear_codes()
+    up = [[code, value + 0.0001, 5e-8] for code, value in enumerate(codes)]
+    up[40] = [40, 0.31, 1.8]
+    write_pairs(tmp_path / "vref_test_off.txt", up)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "trim_dc", "0.700"]) == 1
 
 
 def test_post_trim_dc_short_normal_mode(tmp_path, monkeypatch):

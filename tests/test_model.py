@@ -175,7 +175,7 @@ def test_read_spreads_fails_on_a_missing_quantity(tmp_path):
 
 def sample_folder(path, a, b, offset_mv="-0.1496"):
     path.mkdir()
-    lines = [f" {code:.7e}  {a + b * math.log(5 + code):.7e} " for code in range(64)]
+    lines = [f" {code:.7e}  {a + b * math.log(5 + code):.7e}  {code:.7e}  {5e-8:.7e} " for code in range(64)]
     (path / "vref_test_off.txt").write_text("\n".join(lines) + "\n")
     if offset_mv is not None:
         (path / "post.log").write_text(f"offset_mv = {offset_mv}\ncode = 20\n")

@@ -45,7 +45,41 @@ these discharges the timer through a small MIM and an NMOS), and it stays
 closed while test_en is high. Once open it draws no current. Every
 normal-mode bench checks that the bypass is open.
 
+## Supply events
+
+A chip's supply does not always rise in 100 us. Benches ramp and dip start
+the part, or re-arm it, under every event of the plan's supply-event budget
+and judge vref against its DC value at the same code and corner over the
+whole tail of the run, from 2 ms after vdd reaches its final value to the
+end, which lies at least 5 ms past the bypass opening. They also take vfilt
+less vcore where the bypass gate falls through the switches' threshold. The
+events are supply ramps of 10 us, 100 us, 1 ms, 10 ms and 100 ms; a 100 us
+ramp that stalls for 5 ms either 50 mV below the switches' threshold or
+20 mV above the supply-good trip; dips to 0.4 V with 1 us edges held 2 us,
+20 us, 200 us and 1 ms; a dip with 1 ms edges held 1 ms; and a dip to
+1.0 V held 200 us. The datasheet lists every event with its figures.
+
+## Buffer
+
+The specification asks for a buffer of gain two with a feedback divider of
+two diode-connected pfet_01v8_hvt. wander-volt runs its core at the
+0.700 V target and closes the buffer at unity gain instead. A study bench
+simulated the divider at 0.4 and 0.7 V targets (0.2 and 0.35 V a device):
+at 0 C its tap takes 62 to 430 ms to settle to 1 % at 0.7 V and seconds at
+0.4 V, against the 2 ms start-up budget, and at a 0.4 V target the lower
+device's well leaks 308 fA at 70 C, which raises vref by 6 to 27 mV
+(`make studies` at ba33ae3; doc/design_notes.rst, Divider of the specified
+gain-of-two buffer).
+
 ## Results
+
+The circuit has changed since the table below: the start-up timer has its
+supply-good condition and the buffer 3.5 pF on gp. Its sign-off run on a
+clean clone has not yet ended SIGNOFF PASS (signoff/pending, ci_time); the
+figures that the latest run measured, with the supply events, the trips,
+the load and vref's own rejection, are in the datasheet (Figures of the
+supply-good core, Supply events). The supply current at tt is now 0.218 uA
+and the 0.1 to 10 Hz noise 25.9 uV rms, over its aim of 20.
 
 The figures below come from `make signoff` (`signoff run` on both
 configurations) on 2026-12-25, at commit a8e3679, which ended SIGNOFF PASS on
@@ -170,7 +204,13 @@ write in a sign-off run folder. matplotlib is installed into .venv first:
     make plots RUN=build/signoff/wander_volt
 
 The PNGs are committed beside their scripts. Those in doc/ now were drawn
-from the sign-off run at a8e3679 that the results above come from.
+from the sign-off run on a clean clone at 9d3ce7d (see the datasheet,
+Curves), not from the run of the table above.
+
+`make studies` runs, outside CI, the divider of the specified gain-of-two
+buffer at tt, slow and fast and the candidates for a second trim at tt,
+ss, ff, sf and fs (bench/study/), and prints their tables; the design notes
+record them.
 
 Two longer runs stay outside CI and write doc/crossings.rst, which is
 generated from them:
