@@ -25,6 +25,23 @@ BENCHES = ["trim_dc", "tc", "core", "buffer", "comparator", "line", "startup", "
 MAIN = [("trim_dc", "code"), ("trim_dc", "vref_trimmed_v"), ("search", "vref_trimmed_v"), ("tc", "tc_box_ppm"),
         ("line", "ls_pct_per_v"), ("psr", "psr_100k_db"), ("stab", "pm_deg"), ("startup", "settle_ms"),
         ("core", "ztc_v"), ("idd", "idd_off_ua")]
+# The supply events of bench/run_crossings.sh: the name of each run, its bench and its parameters as signoff
+# prints them after the corner
+EVENTS = [
+    ("ramp_10u", "ramp", "ramp=10u stall=0"),
+    ("ramp_100u", "ramp", "ramp=100u stall=0"),
+    ("ramp_1m", "ramp", "ramp=1m stall=0"),
+    ("ramp_10m", "ramp", "ramp=10m stall=0"),
+    ("ramp_100m", "ramp", "ramp=100m stall=0"),
+    ("stall_1", "ramp", "ramp=100u stall=1"),
+    ("stall_2", "ramp", "ramp=100u stall=2"),
+    ("dip_2u", "dip", "edge=1u hold=2u low=0.4"),
+    ("dip_20u", "dip", "edge=1u hold=20u low=0.4"),
+    ("dip_200u", "dip", "edge=1u hold=200u low=0.4"),
+    ("dip_1m", "dip", "edge=1u hold=1m low=0.4"),
+    ("dip_slow", "dip", "edge=1m hold=1m low=0.4"),
+    ("dip_shallow", "dip", "edge=1u hold=200u low=1.0"),
+]
 TARGET = 0.700
 WINDOW = (0.6895, 0.7105)   # the specification's 1.5 % about the target
 
@@ -53,9 +70,10 @@ def parse_figures(text, where):
     return figures
 
 
-def read_run(folder, bench, corner):
-    """Figures of one signoff sim run, or the reason it failed."""
-    stem = os.path.join(folder, f"{bench}.{corner}")
+def read_run(folder, bench, corner, name=None):
+    """Figures of one signoff sim run, or the reason it failed. A supply event's run is named after the event,
+    and its figure line names the bench, the corner and the event's parameters."""
+    stem = os.path.join(folder, f"{name or bench}.{corner}")
     status_text = read_text(stem + ".status").split()
     if len(status_text) != 2 or not all(field.isdigit() for field in status_text):
         raise SummaryError(f"{stem}.status: expected an exit code and seconds")
@@ -63,9 +81,10 @@ def read_run(folder, bench, corner):
     log = read_text(stem + ".log")
     figures = None
     for line in log.splitlines():
-        prefix = f"{bench} {corner}: "
-        if line.startswith(prefix) and status == 0:
-            figures = parse_figures(line[len(prefix):], f"{stem}.log")
+        head, colon, rest = line.partition(": ")
+        words = head.split(" ")
+        if colon and words[:2] == [bench, corner] and status == 0:
+            figures = parse_figures(rest, f"{stem}.log")
     if status == 0 and figures is not None:
         return {"figures": figures, "seconds": seconds, "error": None}
     lines = [line.strip() for line in log.splitlines() if line.strip() and not line.startswith("Not a sign-off")]
@@ -232,6 +251,33 @@ def crossings_section(runs):
     return lines
 
 
+def events_section(events):
+    lines = heading("Supply events", "~")
+    lines += [
+        "Benches ramp and dip at every corner, once for each supply event. Each cell gives the largest",
+        "error of vref against its DC value over the tail of the run (tail_error_pct, in %) and vfilt less",
+        "vcore where the bypass opens (open_error_mv, in mV).",
+        "",
+    ]
+    rows = []
+    for name, _, parameters in EVENTS:
+        row = [f"{name} ({parameters})"]
+        for corner, _ in CORNERS:
+            run = events[(name, corner)]
+            if run["error"]:
+                row.append("failed")
+            else:
+                figures = run["figures"]
+                row.append(f"{figures.get('tail_error_pct', 'not printed')} %, "
+                           f"{figures.get('open_error_mv', 'not printed')} mV")
+        rows.append(row)
+    lines += table(["Event"] + [corner for corner, _ in CORNERS], rows)
+    failed = [(name, corner, run["error"]) for (name, corner), run in sorted(events.items()) if run["error"]]
+    if failed:
+        lines += table(["Event", "Corner", "Reason"], [list(item) for item in failed])
+    return lines
+
+
 def process_section(samples, controls):
     lines = heading("Process statistics with mismatch", "-")
     good = [sample for sample in samples if sample["status"] == 0]
@@ -305,6 +351,8 @@ def mismatch_section(rows):
 
 def write(runs_folder, mc_folder, mismatch_folder, notes):
     runs = {(bench, corner): read_run(runs_folder, bench, corner) for bench in BENCHES for corner, _ in CORNERS}
+    events = {(name, corner): read_run(runs_folder, bench, corner, name)
+              for name, bench, _ in EVENTS for corner, _ in CORNERS}
     samples = read_samples(mc_folder)
     controls = read_controls(mc_folder)
     lines = heading("Crossings and mismatch", "=")
@@ -321,6 +369,7 @@ def write(runs_folder, mc_folder, mismatch_folder, notes):
     ]
     lines += notes
     lines += crossings_section(runs)
+    lines += events_section(events)
     lines += process_section(samples, controls)
     if mismatch_folder and os.path.isdir(mismatch_folder) and not os.path.exists(os.path.join(mismatch_folder, "seconds")):
         lines += heading("Mismatch, 300 samples", "-")

@@ -26,6 +26,17 @@ def make_runs(folder, failed=()):
                     handle.write("Not a sign-off. Schematic of core\n")
             with open(stem + ".status", "w") as handle:
                 handle.write(f"{status} 7\n")
+    for name, bench, parameters in summary.EVENTS:
+        for corner, _ in summary.CORNERS:
+            stem = os.path.join(folder, f"{name}.{corner}")
+            status = 1 if (name, corner) in failed else 0
+            with open(stem + ".log", "w") as handle:
+                if status:
+                    handle.write("error: ngspice stopped\n")
+                else:
+                    handle.write(f"{bench} {corner} {parameters}: open_error_mv=0.0123, tail_error_pct=0.0456\n")
+            with open(stem + ".status", "w") as handle:
+                handle.write(f"{status} 9\n")
 
 
 def make_samples(folder, vrefs, probes=None):
@@ -94,6 +105,26 @@ def test_document_known(tmp_path):
     assert "exit 1: error: ngspice stopped" in text
     assert "0.1..0.2" in text
     assert "``make mismatch`` has not been run" in text
+    assert "0.0456 %, 0.0123 mV" in text
+
+
+def test_events_failed_run(tmp_path):
+    runs, samples = str(tmp_path / "runs"), str(tmp_path / "mc")
+    make_runs(runs, failed={("dip_shallow", "sf_cold")})
+    make_samples(samples, [0.700, 0.705, 0.720])
+    make_controls(samples)
+    text = summary.write(runs, samples, None, [])
+    assert "dip_shallow" in text and "failed" in text
+
+
+def test_events_missing_run_fails(tmp_path):
+    runs, samples = str(tmp_path / "runs"), str(tmp_path / "mc")
+    make_runs(runs)
+    os.remove(os.path.join(runs, "stall_2.fs_hot.status"))
+    make_samples(samples, [0.700, 0.705, 0.720])
+    make_controls(samples)
+    with pytest.raises(SummaryError):
+        summary.write(runs, samples, None, [])
 
 
 def test_mismatch_known(tmp_path):
