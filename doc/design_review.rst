@@ -308,8 +308,9 @@ of the project: supply ramps and dips, DC and transient loads on vref,
 rejection against frequency at vcore, vfilt and vref, and .noise at vref
 (core extracted, the other blocks on their schematics). A second reading of
 the changed plan added findings 31 to 35. The failing cases quote those
-reviews. The figures in the last two columns come from the sign-off run
-named in the README's results, unless another run is named.
+reviews. The figures in the last two columns name their runs where they
+appear; a row named in the last column is one of
+signoff/wander_volt.toml.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +396,7 @@ named in the README's results, unless another run is named.
        substrate capacitance took most of the kick.
      - low
      - The kick nodes are on the top plates; the bottom plates sit on the
-       code lines and on vdd.
+       code lines and their inverses, on test_en_n and on vdd.
      - row ``code_step_settle``; bench ``rearm``; ``make crossings`` at
        ss, 1.6 V, 0 C with passives low
    * - 30

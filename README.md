@@ -78,8 +78,9 @@ supply-good condition and the buffer 3.5 pF on gp. Its sign-off run on a
 clean clone has not yet ended SIGNOFF PASS (signoff/pending, ci_time); the
 figures that the latest run measured, with the supply events, the trips,
 the load and vref's own rejection, are in the datasheet (Figures of the
-supply-good core, Supply events). The supply current at tt is now 0.218 uA
-and the 0.1 to 10 Hz noise 25.9 uV rms, over its aim of 20.
+supply-good core, Supply events). In the run on a clean clone at 9d3ce7d
+the supply current at tt was 0.218 uA and the 0.1 to 10 Hz noise
+25.9 uV rms, over its aim of 20.
 
 The figures below come from `make signoff` (`signoff run` on both
 configurations) on 2026-12-25, at commit a8e3679, which ended SIGNOFF PASS on
