@@ -150,16 +150,6 @@ def interpolate(times, values, time):
 
 # BENCH POSTS
 
-def split_by_code(rows):
-    """Group (x, code, value) rows of a nested sweep by the outer code."""
-    groups = {}
-    for row in rows:
-        groups.setdefault(int(round(row[1])), []).append(row)
-    if sorted(groups) != list(range(CODES)):
-        raise MeasureError("sweep does not cover codes 0 to 63")
-    return groups
-
-
 def normal_mode_sweep(folder):
     """vref at each code in normal mode from the sweep up, with each code where the bypass read closed (a
     point that ngspice's transient fallback left) taken from the sweep down instead."""
@@ -195,16 +185,6 @@ def post_trim_dc(folder, target):
         print(f"trim code {code} is at the end of the range: saturated")
     print(f"vref_trimmed_v = {test_off[code]:.6f}")
     print(f"max_step_pct = {largest_step(test_off) / target * 100:.4f}")
-
-
-def trimmed_sweep(folder, search_file, search_columns, sweep_file, target):
-    """Code picked from a code sweep, and the (x, vref) sweep at that code."""
-    search = read_columns(os.path.join(folder, search_file), search_columns)
-    vref_by_code = [row[1] for row in search]
-    code = sar_pick(vref_by_code, target)
-    groups = split_by_code([[row[0], row[2], row[1]] for row in read_columns(os.path.join(folder, sweep_file), 2)])
-    points = [(row[0], row[2]) for row in groups[code]]
-    return code, [x for x, _ in points], [v for _, v in points]
 
 
 def post_tc(folder, target):

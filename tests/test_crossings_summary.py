@@ -12,31 +12,25 @@ from crossings_summary import SummaryError  # noqa: E402
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
+def write_run(folder, name, corner, failed, figure_line):
+    stem = os.path.join(folder, f"{name}.{corner}")
+    with open(stem + ".log", "w") as handle:
+        handle.write("error: ngspice stopped\n" if failed else figure_line)
+    with open(stem + ".status", "w") as handle:
+        handle.write(f"{int(failed)} 7\n")
+
+
 def make_runs(folder, failed=()):
     os.makedirs(folder)
     for bench in summary.BENCHES:
         for corner, _ in summary.CORNERS:
-            stem = os.path.join(folder, f"{bench}.{corner}")
-            status = 1 if (bench, corner) in failed else 0
-            with open(stem + ".log", "w") as handle:
-                if status:
-                    handle.write("error: ngspice stopped\n")
-                else:
-                    handle.write(f"{bench} {corner}: code=13, vref_trimmed_v=0.70012, span=0.1..0.2\n")
-                    handle.write("Not a sign-off. Schematic of core\n")
-            with open(stem + ".status", "w") as handle:
-                handle.write(f"{status} 7\n")
+            write_run(folder, bench, corner, (bench, corner) in failed,
+                      f"{bench} {corner}: code=13, vref_trimmed_v=0.70012, span=0.1..0.2\n"
+                      "Not a sign-off. Schematic of core\n")
     for name, bench, parameters in summary.EVENTS:
         for corner, _ in summary.CORNERS:
-            stem = os.path.join(folder, f"{name}.{corner}")
-            status = 1 if (name, corner) in failed else 0
-            with open(stem + ".log", "w") as handle:
-                if status:
-                    handle.write("error: ngspice stopped\n")
-                else:
-                    handle.write(f"{bench} {corner} {parameters}: open_error_mv=0.0123, tail_error_pct=0.0456\n")
-            with open(stem + ".status", "w") as handle:
-                handle.write(f"{status} 9\n")
+            write_run(folder, name, corner, (name, corner) in failed,
+                      f"{bench} {corner} {parameters}: open_error_mv=0.0123, tail_error_pct=0.0456\n")
 
 
 def make_samples(folder, vrefs, probes=None):

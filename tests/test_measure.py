@@ -324,15 +324,23 @@ def test_post_startup_still_moving(tmp_path, monkeypatch):
     assert measure.main(["measure.py", "startup", "0.01"]) == 1
 
 
-def test_post_trim_dc_point_from_sweep_down(tmp_path, monkeypatch, capsys):
-    # code 40 of the sweep up was left by the transient fallback: bypass closed and vref far off
-    trim_dc_files(str(tmp_path), 0.0)
+def closed_point_files(folder, down_closed=False, down=True):
+    """trim_dc files whose sweep up left code 40 to the transient fallback (bypass closed, vref far off), with
+    a sweep down that reads it closed too if asked, or no sweep down."""
+    trim_dc_files(str(folder), 0.0)
     codes = linear_codes()
     up = [[code, value + 0.0001, 5e-8] for code, value in enumerate(codes)]
     up[40] = [40, 0.31, 1.8]
-    write_pairs(tmp_path / "vref_test_off.txt", up)
-    write_pairs(tmp_path / "vref_test_off_down.txt",
-                [[code, codes[code] + 0.0001, 5e-8] for code in reversed(range(64))])
+    write_pairs(folder / "vref_test_off.txt", up)
+    if down:
+        rows = [[code, codes[code] + 0.0001, 5e-8] for code in reversed(range(64))]
+        if down_closed:
+            rows[63 - 40] = [40, 0.29, 1.8]
+        write_pairs(folder / "vref_test_off_down.txt", rows)
+
+
+def test_post_trim_dc_point_from_sweep_down(tmp_path, monkeypatch, capsys):
+    closed_point_files(tmp_path)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "trim_dc", "0.700"]) == 0
@@ -342,25 +350,14 @@ def test_post_trim_dc_point_from_sweep_down(tmp_path, monkeypatch, capsys):
 
 
 def test_post_trim_dc_closed_both_ways(tmp_path, monkeypatch):
-    trim_dc_files(str(tmp_path), 0.0)
-    codes = linear_codes()
-    up = [[code, value + 0.0001, 5e-8] for code, value in enumerate(codes)]
-    up[40] = [40, 0.31, 1.8]
-    down = [[code, codes[code] + 0.0001, 5e-8] for code in reversed(range(64))]
-    down[63 - 40] = [40, 0.29, 1.8]
-    write_pairs(tmp_path / "vref_test_off.txt", up)
-    write_pairs(tmp_path / "vref_test_off_down.txt", down)
+    closed_point_files(tmp_path, down_closed=True)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "trim_dc", "0.700"]) == 1
 
 
 def test_post_trim_dc_no_sweep_down(tmp_path, monkeypatch):
-    trim_dc_files(str(tmp_path), 0.0)
-    codes = linear_codes()
-    up = [[code, value + 0.0001, 5e-8] for code, value in enumerate(codes)]
-    up[40] = [40, 0.31, 1.8]
-    write_pairs(tmp_path / "vref_test_off.txt", up)
+    closed_point_files(tmp_path, down=False)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "trim_dc", "0.700"]) == 1
