@@ -476,8 +476,9 @@ at the gate's highest point if it never reaches it (limit 1.4 mV). Benches
      - 0.0004 %, 0.0061 mV
 
 At slow the shallow dip left the bypass open in this run and the second
-figure was taken in the dip; with itl2 of 200 it read 0.282 mV. It stays
-listed in signoff/pending (dip_shallow_open).
+figure was taken in the dip; with itl2 of 200 (clean clone at 1e52faa) it
+read 0.282 mV. The design notes (A shallow dip at slow read by two solvers)
+give what is open.
 
 Buffer
 ------
