@@ -19,8 +19,8 @@ option numdgt=7
 * vref against code, in test mode and in normal mode
 dc vsel 0 63 1
 wrdata vref_test_on.txt v(vref)
-* In normal mode some mismatch samples stall in gmin stepping at one code, and ngspice falls back on its
-* transient operating point, which is no DC solution: there the bypass reads closed. The sweep then runs
+* Should a point fall back on ngspice's transient operating point, which is no DC solution (the bypass then
+* reads closed; mismatch samples did so before the start values in spice/wander_volt.spice), the sweep runs
 * again from code 63 down, and the post takes each such code from it, or fails if it reads closed there too.
 alter vtest_en dc = 0
 dc vsel 0 63 1

@@ -488,6 +488,60 @@ points:
   10 ms ramp 0.053 % and 0.073 mV against 0.053 % and 0.073 mV, in 59 and
   15 s against 621 and 125 s.
 
+Cause of the slow DC points
+---------------------------
+
+ngspice in its HSPICE compatibility mode, in which sign-off runs it, does
+not carry one point of a DC sweep over to the next: every point is an
+operating point from scratch (a sweep of five identical points needed gmin
+stepping five times, and none after the first without that mode). Newton's
+method from its default start then failed within its 100 iterations
+(itl1, which no earlier trial had changed) on two parts, found by taking
+parts out of scratch decks of bench ``trim_dc`` one at a time: the replica
+stack of the supply-good detector (64 switches in series: the core alone
+converged directly with 16 or fewer, and with 32 or more it did not), and
+the test mux's guard and sig nodes with the buffer in the circuit (taking
+out the vfilt switch, the guard switches or the vref switches each cured
+it). The whole circuit now carries start values for those 65 nodes (a
+nodeset of 0.7 V in ``spice/wander_volt.spice``, and the core-alone decks
+include ``bench/core_nodeset.spice``), and the configuration allows 500
+iterations from scratch (itl1). In a scratch deck of ``trim_dc`` at tt,
+sample 1, the 64 codes in normal mode then converged without gmin
+stepping in 31.5 s against 91 s, and vref moved by at most 0.41 uV against
+the sweep that ended every point in gmin stepping. ``signoff sim`` of bench
+``trim_dc`` at tt with two samples took 81 s, where one sample had taken
+265 to 278 s; ``line`` at tt took 71 s; and ``tc`` at slow read
+57.926 ppm/C against 57.914 on the clean clone at 9d3ce7d.
+
+The detector at the low supply, hot
+-----------------------------------
+
+Bench ``model`` failed at slow on the clean clone at 1e52faa because its
+core-alone sweep (0 to 70 C, every code, at the corner's 1.6 V) read the
+bypass gate at 1.6 V. With the start values above, the sweep converged at
+every point (7 of 512 after gmin stepping, none on ngspice's transient
+fallback), and the closed points are the circuit's own: at 70 C the
+detector's reference, twice the load copy's current, grows with code, and
+from code 54 up the replica stack no longer carries it, so detect rises
+past the inverter's trip (0.98 V at code 53, 1.16 V at code 54), good
+falls, and the timer is held empty. vcore moves by about 0.05 mV at that
+step. The whole circuit's sweep in the same bench (slow, 70 C, every code)
+found the bypass open at every code, so at those codes 1.6 V lies within
+the detector's hysteresis, where the DC operating point has two solutions
+(``signoff sim`` of bench ``model`` at slow, tt and fast, with this change:
+10 points closed in the core's fit at slow, none at tt and fast, none in
+the whole circuit's; model_match 0.0167, 0.0200 and 0.0267 %, model_sweep
+0.0854, 0.0691 and 0.1299 %). The core's deck with the other process corners, at 1.6 V and 70 C
+over codes 40 to 63, found the bypass closed from code 49 up at sf and
+from code 55 up at ss, and open at every code at tt, ff and fs. ss trims
+to about code 10 and sf to code 0, so no part that trims at those
+corners runs there, and fs, which trims to code 63, keeps the bypass
+open. The fit benches now fail only where the bypass conducts while the
+supply reads good, and print how many points the detector held closed.
+The detector's rising trip as the design review sets it (at most 1.50 V at
+ss and sf, 0 C) does not cover these points; they stay listed until the
+detector holds at every code (signoff/pending, detector_hot_high_codes).
+
 A shallow dip at slow read by two solvers
 ----------------------------------------
 

@@ -35,17 +35,24 @@ alter vtest_en dc = 0
 option temp=0
 dc vsel 0 63 1
 wrdata vref_off_0.txt v(vref)
-let bypass_gate_cold = vecmax(v(xfix.xtop.xcore.bypass))
+* As in the core's fit: the bypass may conduct only where the supply-good detector reads the supply bad.
+* Each sweep is its own plot, so its count goes into a variable.
+let stray = vecmax((v(xfix.xtop.xcore.bypass) gt 0.35) * (v(xfix.xtop.xcore.good) gt vdd_level / 2))
+set stray_cold = $&stray
 option temp=27
 dc vsel 0 63 1
 wrdata vref_off_27.txt v(vref)
-let bypass_gate_room = vecmax(v(xfix.xtop.xcore.bypass))
+let stray = vecmax((v(xfix.xtop.xcore.bypass) gt 0.35) * (v(xfix.xtop.xcore.good) gt vdd_level / 2))
+set stray_room = $&stray
 option temp=70
 dc vsel 0 63 1
 wrdata vref_off_70.txt v(vref)
-let bypass_gate_hot = vecmax(v(xfix.xtop.xcore.bypass))
-if bypass_gate_cold gt 0.35 or bypass_gate_room gt 0.35 or bypass_gate_hot gt 0.35
-  echo "model reference: the filter bypass conducts in normal mode"
+let closed = v(xfix.xtop.xcore.bypass) gt 0.35
+let closed_points = mean(closed) * length(closed)
+echo "circuit_bypass_closed_points_hot = $&closed_points"
+let stray = vecmax(closed * (v(xfix.xtop.xcore.good) gt vdd_level / 2)) + $stray_cold + $stray_room
+if stray gt 0
+  echo "model reference: the filter bypass conducts where the supply reads good"
   quit 1
 end
 
