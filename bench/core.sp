@@ -28,6 +28,11 @@ xtest test_en_level test_en digital_pin
 xcore vdda 0 code0 code1 code2 code3 code4 code5 test_en vcore vfilt core
 .include $ROOT/bench/core_nodeset.spice
 
+* The search reads a slope of about 15 uV/C from vcore at 0 and 70 C, so Newton's method stops at 10 ppm of
+* each node voltage in place of the default 0.1 %: with 1e-3 the zero-TC point read 0.70387 V at tt, with
+* 1e-5 and with 1e-6 0.70422 V.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 set wd = ( 0.5 0.6 0.7 0.85 1 1.2 1.4 1.7 2 2.4 2.8 3.4 4 4.8 )

@@ -513,6 +513,16 @@ the sweep that ended every point in gmin stepping. ``signoff sim`` of bench
 265 to 278 s; ``line`` at tt took 71 s; and ``tc`` at slow read
 57.926 ppm/C against 57.914 on the clean clone at 9d3ce7d.
 
+Direct iteration stops sooner than gmin stepping's last step did, and bench
+``core``, which reads a slope of about 15 uV/C from vcore at 0 and 70 C,
+then put the zero-TC point at 0.70387 V at tt against 0.70422 V before
+(CI run on a clean clone at 114c3b3). Its deck, run by hand with reltol of
+1e-6 and of 1e-5 in place of the default 1e-3, read 0.704217 and
+0.70422 V, so bench ``core`` now runs with reltol of 1e-5. In the same CI
+run the benches that read larger differences moved little: tc_box 32.334,
+57.926 and 5.404 ppm/C against 32.359, 57.914 and 5.408, filter_offset
+0.0861 mV and gmin_shift 20.39 uV at tt against 0.0861 mV and 20.37 uV.
+
 The detector at the low supply, hot
 -----------------------------------
 
