@@ -34,7 +34,9 @@ let vref_dc = v(vref)
 let switch_vth = v(switch_gate) - v(switch_source)
 let dip_start = @vdd[pwl][4]
 let final = @vdd[pwl][10]
-let stop = final + 10e-3
+* The supply edge's kick holds the timer empty for up to about 5 ms at slow, so the run goes on 15 ms past
+* the supply's final value, and the post still finds 5 ms past the bypass opening.
+let stop = final + 15e-3
 set vref_dc = $&vref_dc
 set switch_vth = $&switch_vth
 set dip_start = $&dip_start

@@ -62,7 +62,9 @@ if $stall gt 0
   let final = hold_end + $ramp_s
   alter @vdd[pwl] = [ 0 0 $ramp_s $stall_level $&hold_end $stall_level $&final $supply ]
 end
-let stop = final + 10e-3
+* The supply edge's kick holds the timer empty for up to about 5 ms at slow, so the run goes on 15 ms past
+* the supply's final value, and the post still finds 5 ms past the bypass opening.
+let stop = final + 15e-3
 set stop = $&stop
 set final = $&final
 

@@ -572,6 +572,58 @@ below its trip, and how the row judges a dip that leaves the bypass open,
 are open; the row met its limit at 0.282 mV on the clean clone at 1e52faa,
 with itl2 of 200.
 
+A shallow dip missed by the drawn detector
+------------------------------------------
+
+With the start values of 'Cause of the slow DC points', the CI run on a
+clean clone at 114c3b3 read 8.42 mV for ``dip_shallow_open`` at slow, the
+only row that failed there. A scratch run of that deck with the detector's
+nodes written out showed the cause. When vdd falls to 1.0 V in 1 us, the
+64 gates of the replica stack, all at vdd, pull detect down to 0.41 V, and
+with the stack off at 1.0 V only the detector's two mirror fingers pull it
+back up. On the extracted core detect carries 61.5 fF of wiring (15 fF of
+it to good, whose fall feeds back onto it), so it reached only 0.46 V
+within the 200 us, and good stayed high. On the schematic core the same
+deck took detect to vdd within the dip, and the timer emptied. The rising
+edge at the end of the dip is meant to empty the timer when the detector
+has had no time, but its kick reached only 0.467 V at slow, since the kick
+node carries 103 fF of wiring against the 8 x 8 um MIM, and a single
+0.42 x 1 um lvt NMOS passes too little at that gate.
+
+Scratch runs of the extracted netlist at slow (the deck of that CI run,
+timer and detector written out), changing one part at a time:
+
+- the detect-to-good wiring capacitance moved to ground: detect 0.50 V at
+  the end of the dip, good high;
+- four detector mirror fingers in place of two: detect 0.47 V, good high;
+- the kick NMOS ten times wider: kick 0.449 V, timer full;
+- the supply kick's MIM 16 x 16 um: kick 0.551 V, bypass gate up to
+  0.93 V, timer not emptied;
+- MIM 12 x 12 um and four fingers: kick 0.518 V, timer full;
+- MIM 16 x 16 um and two fingers: kick 0.543 V, the timer emptied, the
+  bypass closed and re-armed; with four fingers, the same.
+
+More mirror current also raises the rising trip, whose 3-sigma figure at
+slow is 1.453 V against 1.50 V. The core now has the supply kick's MIM at
+16 x 16 um and two fingers on its discharger (``xschem/gen_core.py``,
+SUPPLY_KICK_CAP and SUPPLY_KICK_FINGERS, and the layout script); the
+detector's own reach is unchanged. wander_volt_core ended SIGNOFF PASS
+with it (DRC clean, LVS match), and ``signoff sim`` of benches ``dip`` and
+``ramp`` at tt, slow and fast read 0.0139 mV for ``dip_shallow_open`` at
+slow.
+
+The larger kick also holds the timer empty longer after a full power-up
+ramp: at slow the bypass opened 5.02 ms after a 100 us ramp against
+1.91 ms before, and after a 10 us ramp so late that the run, which ended
+10 ms after the supply's final value, held less than 5 ms past the
+opening. A faster pull-down on the kick node restores the timing and loses
+the dip (scratch runs of the extracted netlist at slow with two and four
+pull-down natives: the bypass opened at 2.87 and 1.90 ms after the 100 us
+ramp, and ``dip_shallow_open`` read 5.89 and 1.89 mV). The pull-down stays
+one native, vref settles as before (the bypass closed leaves vfilt on
+vcore), and benches ``ramp`` and ``dip`` now run 15 ms past the supply's
+final value.
+
 Time step of the supply events
 ------------------------------
 

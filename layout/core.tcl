@@ -307,6 +307,9 @@ foreach kick $kicks {
     mos rearm_$kick sky130_fd_pr__nfet_01v8_lvt $x $nrow 0.42 1 ntop $kick vss timer nbot
     set x [expr {$x + 3.0}]
 }
+# The supply edge's discharger has a second finger (gen_core.py, SUPPLY_KICK_FINGERS)
+mos rearm_kick_supply_b sky130_fd_pr__nfet_01v8_lvt $x $nrow 0.42 1 ntop kick_supply vss timer nbot
+set x [expr {$x + 3.0}]
 mos empty_timer sky130_fd_pr__nfet_01v8_lvt $x $nrow 0.42 1 ntop bad vss timer nbot
 set x [expr {$x + 3.0}]
 mos fall_end sky130_fd_pr__nfet_01v8 $x $nrow 0.42 0.5 ntop bypass_n vss gate_low nbot
@@ -484,12 +487,13 @@ foreach {name w top bottom} {
     mim cap_$name [expr {$spine_x0 - 3.0 - $w / 2.0}] $y $w $l $top $bottom
     set y [expr {$y + $l / 2.0 + 3.6}]
 }
-set kick_w 8.0
 foreach kick $kicks {
+    set kick_w 8.0
     if {$kick eq "kick_test"} {
         set source test_en_n
     } elseif {$kick eq "kick_supply"} {
         set source vdd
+        set kick_w 16.0
     } else {
         set bit [string index $kick 4]
         set source [expr {[string index $kick 5] eq "r" ? "code$bit" : "code${bit}_n"}]

@@ -18,6 +18,8 @@ BYPASS_W, BYPASS_L = 0.42, 0.15
 TIMER_CAP = (16, 16)               # about 0.5 pF: large against the wiring that couples the ramp onto the timer
 TIMER_FINGERS = 8                  # timer current 8/16 of the core current
 KICK_CAP = (8, 8)                   # about 130 fF against about 95 fF of extracted kick wiring
+SUPPLY_KICK_CAP = (16, 16)          # a 0.6 V rising edge lifts its node to 0.54 V at slow, against 0.47 V with 8 x 8
+SUPPLY_KICK_FINGERS = 2             # empties the timer within that kick at slow; one finger left it full
 GATE_CAP = (32, 32)                # about 2 pF: its ramp current holds the gate up against the limiter
 LIMITER_STACK, LIMITER_W, LIMITER_L = 12, 0.42, 10  # loses to the gate capacitor's ramp current at sf and ff, 70 C
 REPLICA_STACK = 64                  # bypass switches in series: 1/66 to 1/92 of one switch's current
@@ -153,8 +155,10 @@ mos("MQ2N", "nfet_01v8", 6000, 1450, "good", "sense", "vss", "vss", MIRROR_W, 2 
 mos("MQ3P", "pfet_01v8", 6200, 1300, "bad", "good", "vdd", "vdd", LOGIC_W, LOGIC_L)
 mos("MQ3N", "nfet_01v8", 6200, 1450, "bad", "good", "vss", "vss", LOGIC_W, LOGIC_L)
 mos("MQ4", "nfet_01v8_lvt", 6400, 1450, "timer", "bad", "vss", "vss", 0.42, 1, "lvt as the kicks' dischargers: a native leaks half the timer's current")
-mim("CKS", 6600, 1300, "kick_supply", "vdd", KICK_CAP, "rising supply edge")
-mos("MKS", "nfet_01v8_lvt", 6600, 1450, "timer", "kick_supply", "vss", "vss", 0.42, 1)
+mim("CKS", 6600, 1300, "kick_supply", "vdd", SUPPLY_KICK_CAP, "rising supply edge, also after a dip that the detector misses")
+for finger in range(SUPPLY_KICK_FINGERS):
+    mos(f"MKS{'abcdefgh'[finger]}", "nfet_01v8_lvt", 6600 + 200 * finger, 1450, "timer", "kick_supply", "vss", "vss",
+        0.42, 1)
 mos("MDS", "nfet_05v0_nvt", 6600, 1600, "kick_supply", "vss", "vss", "vss", 1, 4)
 
 # BYPASS GATE

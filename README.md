@@ -38,7 +38,11 @@ copy's current; while it can pass that, each bypass switch passes some 16
 times the timer's current and fills its ladder node faster than the timer
 fills itself. Below that level the timer is held empty and the bypass gate
 at vdd, so a supply that ramps slowly, stalls or dips restarts the count
-from empty; a rising supply edge kicks the timer empty too. The rising trip
+from empty; a rising supply edge kicks the timer empty too, through a
+16 x 16 um MIM, which also catches a fast dip that the detector has had no
+time to see (a dip to 1.0 V held 200 us at slow). That kick holds the timer
+for a few milliseconds after a fast power-up at slow, so the bypass opens
+there about 5 ms after the supply, while vref has settled. The rising trip
 has no hysteresis and lies near 1.4 V (see the datasheet). The bypass also
 closes after any edge of a code bit and at the end of test mode (each of
 these discharges the timer through a small MIM and an NMOS), and it stays
