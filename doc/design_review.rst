@@ -438,9 +438,13 @@ signoff/wander_volt.toml.
      - high
      - Below the good level an nfet_01v8_lvt empties the timer as fast as
        vcore collapses, and the base units reach vdd through an always-on
-       switch, so vcore holds through a short dip.
-     - row ``dip_vref`` with holds of 2, 20 and 200 us and 1 ms; row
-       ``dip_shallow_vref`` (a dip to 1.0 V)
+       switch, so vcore holds through a short dip. A dip too fast for the
+       drawn detector (to 1.0 V for 200 us at slow) is caught by the rising
+       edge at its end, which empties the timer through a 16 x 16 um MIM
+       and two lvt fingers (design notes, A shallow dip missed by the drawn
+       detector).
+     - row ``dip_vref`` with holds of 2, 20 and 200 us and 1 ms; rows
+       ``dip_shallow_vref`` and ``dip_shallow_open`` (a dip to 1.0 V)
    * - 34
      - A second knob whose tilt ratio lies between 0 and the width trim's
        forces the width trim to move against it.
