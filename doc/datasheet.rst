@@ -2,7 +2,7 @@ wander-volt datasheet
 =====================
 
 wander-volt is a trimmed 0.700 V voltage reference for the always-on domain
-of a SKY130 chip. It draws 0.17 uA at typical (see Electrical
+of a SKY130 chip. It draws 0.22 uA at typical (see Electrical
 characteristics) and needs no bandgap. A native
 nfet_05v0_nvt with its gate tied to its source feeds a diode-connected
 pfet_01v8_hvt, and the pair sits at its zero-TC point. A 6-bit binary
@@ -108,27 +108,28 @@ The tester trims each die once, at 27 C:
    Sample sdo just before each of the next 6 rising edges (MSB first), then
    lower shift_en.
 4. Write the code to trim[5:0] and lower test_en. The bypass closes for a
-   short time and opens again, and vref steps by at most 0.35 mV (test_en_step
+   short time and opens again, and vref steps by at most 0.15 mV (test_en_step
    below).
 
 Each decision gives vref one whole tclk period to settle. The trimmed vref
 lies at most one code step below the forced voltage, plus the comparator
 offset. A code written to the trim pins in normal mode at any later time
-closes the bypass for a short time too, so vref settles within 0.07 ms
+closes the bypass for a short time too, so vref settles within 0.17 ms
 (code_step_settle below) and not through the gigaohm filter.
 
 Electrical characteristics
 --------------------------
 
-The figures come from ``make signoff`` (``signoff run`` on both
-configurations) at commit a8e3679, whose verdicts were SIGNOFF PASS for
-wander_volt and for wander_volt_core. The core is simulated on its extracted
+The figures come from ``.ci/run`` on a clean clone at commit 8446f92
+(``signoff run`` on both configurations, 2052 s in all), where every row of
+wander_volt was met and wander_volt_core ended SIGNOFF PASS; that run's
+wander_volt verdict was SIGNOFF FAIL only because the planted fault
+supply_good_removed no longer applied to the changed core, which be2bd2a
+rebased with no circuit change. The core is simulated on its extracted
 layout (capacitance only), and the bias, buffer, comparator and test mux on
 their schematics with estimated wire loads. The corners are tt (1.8 V,
 27 C), slow (ss, 1.6 V, 0 C, resistors and capacitors high) and fast (ff,
-2.0 V, 70 C, low). The source column says extracted where the core is
-extracted and the rest are schematics, core alone where the extracted core
-is simulated by itself, and model where the real-number model gives it.
+2.0 V, 70 C, low). Rows at a single corner hold at that corner alone.
 
 .. list-table::
    :header-rows: 1
@@ -139,270 +140,187 @@ is simulated by itself, and model where the real-number model gives it.
      - slow
      - fast
      - Limit
-     - Source
    * - vref after the search
      - whole circuit, search in d_cosim, 27 C
-     - 0.69944 V
-     - 0.69841 V
-     - 0.69844 V
+     - 0.69901 V
+     - 0.69842 V
+     - 0.69887 V
      - 0.6895 to 0.7105 V
-     - extracted
-   * - vref at the picked code, 30 mismatch samples
-     - 27 C, from DC sweeps of vref and of the comparator offset
-     - 0.69741 to 0.70126 V
-     -
-     -
-     - 0.6895 to 0.7105 V
-     - extracted
    * - Box TC after trim
      - 0 to 70 C
-     - 13.0 ppm/C
-     - 53.4 ppm/C
-     - 30.7 ppm/C
-     - 200 ppm/C
-     - extracted
-   * - Line sensitivity
-     - 1.6 to 2.0 V
-     - 0.193 %/V
-     - 0.173 %/V
-     - 0.228 %/V
-     - 1 %/V
-     - extracted
-   * - Supply rejection at vfilt
-     - 100 kHz
-     - 53.0 dB
-     - 54.9 dB
-     - 58.6 dB
-     - 30 dB
-     - extracted
-   * - Supply rejection at vfilt
-     - 100 kHz, core alone
-     - 66.9 dB
-     - 68.2 dB
-     - 72.1 dB
-     - 30 dB
-     - core alone
-   * - Buffer phase margin
-     - 10 pF, mux off and on, 0 and 200 nA load (least of four)
-     - 57.1 deg
-     - 58.0 deg
-     - 56.2 deg
-     - 45 deg
-     - extracted
-   * - Start-up to 1 %
-     - 100 us supply ramp, code 13
-     - 0.099 ms
-     - 0.99 ms
-     - 0.077 ms
-     - 2 ms
-     - extracted
-   * - Supply current, test mode off
-     - code 63
-     - 0.166 uA
-     - 0.0175 uA
-     - 1.995 uA
-     - 0.5 uA at tt
-     - extracted
-   * - Largest code step, 30 mismatch samples
-     - 27 C
-     - 0.75 to 0.83 %
-     -
-     -
-     - 1.09 %
-     - extracted
-   * - Settling after a dip to 0.4 V
-     - 200 us dip, to 1 %
-     - 0.34 ms
-     - 1.87 ms
-     - 0.22 ms
-     - 2 ms
-     - extracted
-   * - Settling after a code step
-     - code 0 to 13 in normal mode, to 1 %
-     - 0.029 ms
-     - 0.070 ms
-     - 0.004 ms
-     - 2 ms
-     - extracted
-   * - Step in vref when test_en falls
-     -
-     - 0.002 mV
-     - 0.35 mV
-     - 0.062 mV
-     - 0.5 mV
-     - extracted
-   * - DC load sourced, vref within 1 %
-     -
-     - 41.3 uA
-     - 20.5 uA
-     - 66.1 uA
-     - 200 nA
-     - extracted
-   * - vfilt less vcore at DC
-     - junction leakage at 70 C
-     - 0.094 mV
-     - 0.173 mV
-     - 0.062 mV
-     - 0.5 mV
-     - extracted
-   * - Filter attenuation, vcore to vfilt
-     - 100 kHz
-     - 34.4 dB
-     - 35.6 dB
-     - 30.9 dB
-     - 20 dB
-     - extracted
-   * - vref noise, estimate from .noise
-     - 0.1 to 10 Hz
-     - 19.3 uV rms
-     - 15.0 uV rms
-     - 12.0 uV rms
-     - 20 uV rms (aim)
-     - extracted
-   * - vref noise, estimate from .noise
-     - 10 Hz to 100 kHz
-     - 195 uV rms
-     - 186 uV rms
-     - 99 uV rms
-     - 150 uV rms (aim, missed)
-     - extracted
-   * - Comparator output, test mode off
-     -
-     - 0.06 uV
-     - 0.16 uV
-     - 0.22 uV
-     - 0.18 V
-     - extracted
-   * - Model against the whole circuit, trimmed vref
-     - 27 C
-     - 0.023 %
-     - 0.018 %
-     - 0.177 %
-     - 0.5 %
-     - model and extracted
-   * - Model against the whole circuit, every code
-     - 0, 27 and 70 C
-     - 0.094 %
-     - 0.052 %
-     - 0.151 %
-     - 0.5 %
-     - model and extracted
-
-The supply current is taken at code 63, where the core conducts most. It
-follows the native's zero-VGS current, so it falls to 17 nA at slow and rises
-to 2.0 uA at fast. The specification holds it at tt only. The noise figures
-are estimates from ``.noise`` at the operating point, since ngspice's devices
-are silent in transient. The 10 Hz to 100 kHz band misses its aim of
-150 uV rms at tt and slow. The class-AB control of the buffer adds noise near
-its crossover. The DC load is specified at 200 nA, and the buffer sources at least 20.5 uA
-at every corner before vref has fallen 1 %.
-
-Figures of the supply-good core
--------------------------------
-
-The table above was taken before the start-up timer gained its
-supply-good condition and the buffer its 3.5 pF on gp. The figures below
-come from ``signoff run`` on a clean clone at 9d3ce7d (core extracted, the
-other blocks on their schematics), whose solver settings (itl2 of 10, KLU)
-have since been reverted, where that run measured them; that run did not
-end SIGNOFF PASS (signoff/pending, ci_time). The load figures come from the
-second sign-off run of the design notes (Sign-off runs slowed by the
-detector), with itl2 of 200.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - tt
-     - slow
-     - fast
-     - Limit
-   * - Supply current, test mode off, code 63
-     - 0.218 uA
-     - 0.0225 uA
-     - 2.62 uA
-     - 0.5 uA at tt (aim 0.25)
-   * - Box TC after trim, 0 to 70 C
-     - 32.4 ppm/C
+     - 32.3 ppm/C
      - 57.9 ppm/C
      - 5.4 ppm/C
      - 200 ppm/C (aim 100)
-   * - vref after the search, 27 C
-     - 0.69901 V
-     - 0.69843 V
-     - 0.69887 V
-     - 0.6895 to 0.7105 V
-   * - Line sensitivity, 1.6 to 2.0 V, at the picked code
-     - 0.447 %/V
-     - 0.425 %/V
+   * - Line sensitivity
+     - 1.6 to 2.0 V, at the picked code
+     - 0.448 %/V
+     - 0.427 %/V
      - 0.455 %/V
      - 1 %/V
-   * - Supply rejection at vfilt, 100 kHz
+   * - Supply rejection at vfilt
+     - 100 kHz
      - 53.2 dB
      - 54.7 dB
      - 59.8 dB
      - 30 dB
-   * - vref's least supply rejection, 10 Hz to 1 MHz
+   * - vref's least supply rejection
+     - 10 Hz to 1 MHz
      - 44.2 dB
      - 44.1 dB
      - 43.0 dB
      - 40 dB (aim)
-   * - Start-up to 1 %, 100 us ramp, code 13
+   * - Buffer phase margin
+     - 10 pF, mux off and on, 0 and 200 nA load (least of four)
+     - 60.9 deg
+     - 59.1 deg
+     - 61.9 deg
+     - 45 deg
+   * - Start-up to 1 %
+     - 100 us supply ramp, code 13
      - 0.10 ms
      - 1.15 ms
      - 0.08 ms
      - 2 ms
-   * - Rising trip of the supply-good condition, at the picked code (10 to 14)
+   * - vref at the picked code, 30 mismatch samples
+     - 27 C, from DC sweeps of vref and of the comparator offset
+     - 0.69674 to 0.70106 V
+     -
+     -
+     - 0.6895 to 0.7105 V
+   * - Largest code step, 30 mismatch samples
+     - 27 C
+     - 0.74 to 0.84 %
+     -
+     -
+     - 1.09 %
+   * - Rising trip, mean less and plus 3 sigma of 30 mismatch samples
+     - code 13
+     -
+     - 1.337 V, 1.455 V
+     -
+     - 1.50 V
+   * - Supply rejection at vfilt, core alone (wander_volt_core)
+     - 100 kHz, loaded by the buffer's input stage
+     - 53.2 dB
+     - 54.7 dB
+     - 59.8 dB
+     - 30 dB
+   * - Supply current, test mode off
+     - code 63
+     - 0.2182 uA
+     - 0.0225 uA
+     - 2.6209 uA
+     - 0.5 uA at tt (aim 0.25; 1 uA at every corner, aim)
+   * - Rising trip of the supply-good condition
+     - at the picked code
      - 1.358 V
      - 1.385 V
      - 1.399 V
      - 1.50 V
-   * - Rising trip, mean less and plus 3 sigma of 30 mismatch samples, code 13
-     -
-     - 1.345 V, 1.453 V
-     -
-     - 1.50 V
    * - Falling trip less vcore
+     - 
      - 0.644 V
      - 0.556 V
      - 0.700 V
      - at least 0.25 V
-   * - DC load sourced with vref within 1 %, whole circuit
-     - 61.7 uA
-     - 30.9 uA
-     - 98.0 uA
-     - 200 nA
-   * - Back within 1 % after a 0 to 200 nA load step
-     - 51 us
-     - 435 us
-     - 3.5 us
-     - 2 ms
-   * - vref noise, 0.1 to 10 Hz, estimate from .noise
-     - 25.9 uV rms
-     - 20.5 uV rms
-     - 20.2 uV rms
-     - 20 uV rms (aim, missed)
-   * - vref noise, 10 Hz to 100 kHz, estimate from .noise
-     - 97.7 uV rms
-     - 77.2 uV rms
-     - 99.0 uV rms
-     - 150 uV rms (aim)
-   * - Settling after a dip to 0.4 V for 200 us
+   * - Settling after a dip to 0.4 V
+     - 200 us dip, to 1 %
      - 0.23 ms
      - 0.25 ms
-     - 0.23 ms
+     - 0.22 ms
      - 2 ms
-   * - vfilt less vcore at DC, junction leakage alone, worse of 0 and 70 C
+   * - Settling after a code step
+     - code 0 to 13 in normal mode, to 1 %
+     - 0.022 ms
+     - 0.163 ms
+     - 0.003 ms
+     - 2 ms
+   * - Step in vref when test_en falls
+     - 
+     - 0.013 mV
+     - 0.150 mV
+     - 0.058 mV
+     - 0.5 mV
+   * - Buffer settling after the ramp
+     - 
+     - 92 us
+     - 127 us
+     - 79 us
+     - 500 us
+   * - DC load sourced, vref within 1 %
+     - whole circuit
+     - 61.7 uA
+     - 30.8 uA
+     - 98.0 uA
+     - 200 nA
+   * - Back within 1 % after a load step
+     - 0 to 200 nA
+     - 51.5 us
+     - 435.5 us
+     - 3.5 us
+     - 2 ms
+   * - vfilt less vcore at DC
+     - junction leakage alone, worse of 0 and 70 C
      - 0.086 mV
      - 0.132 mV
      - 0.056 mV
      - 0.5 mV
+   * - Move of that offset, gmin 1e-15 to 1e-16 S
+     - 
+     - 20.4 uV
+     - 36.1 uV
+     - 11.5 uV
+     - 50 uV
+   * - Filter attenuation, vcore to vfilt
+     - 100 kHz
+     - 35.8 dB
+     - 36.8 dB
+     - 35.5 dB
+     - 20 dB
+   * - vref noise, estimate from .noise
+     - 0.1 to 10 Hz
+     - 25.9 uV rms
+     - 20.5 uV rms
+     - 20.2 uV rms
+     - 20 uV rms (aim)
+   * - vref noise, estimate from .noise
+     - 10 Hz to 100 kHz
+     - 97.7 uV rms
+     - 77.2 uV rms
+     - 99.0 uV rms
+     - 150 uV rms (aim)
+   * - Comparator output, test mode off
+     - 
+     - 0.06 uV
+     - 0.16 uV
+     - 0.22 uV
+     - 0.18 V
+   * - Model against the whole circuit, trimmed vref
+     - 27 C
+     - 0.020 %
+     - 0.017 %
+     - 0.027 %
+     - 0.5 %
+   * - Model against the whole circuit, every code
+     - 0, 27 and 70 C
+     - 0.069 %
+     - 0.085 %
+     - 0.130 %
+     - 0.5 %
 
-The trips come from vdd ramped from 2.0 V to 1.0 V over 20 ms and back
-(bench ``line``), so a lag of the detector can only lower the falling trip
-and raise the rising one. The supply-good condition adds about 18 nA at tt:
-the same bench gave 0.200 uA with the earlier core and this buffer
-(design notes of the buffer).
+The supply current is taken at code 63, where the core conducts most; it is
+0.218 uA at tt against the specification's 0.5 uA (aim 0.25 uA). It follows
+the native's zero-VGS current, so it falls to 22.5 nA at slow and rises to
+2.62 uA at fast, over the aim of 1 uA at every corner. The supply-good
+condition adds about 18 nA at tt. The trips come from vdd ramped from 2.0 V
+to 1.0 V over 20 ms and back (bench ``line``), so a lag of the detector can
+only lower the falling trip and raise the rising one. The noise figures are
+estimates from ``.noise`` at the operating point, since ngspice's devices
+are silent in transient; the 0.1 to 10 Hz band misses its aim of
+20 uV rms at every corner. The DC load is specified at 200 nA, and the
+whole circuit sources at least 30.8 uA at every corner before vref has
+fallen 1 %. The phase margin is the least of four cases at each corner.
 
 Supply events
 -------------
@@ -413,7 +331,7 @@ and corner from 2 ms after vdd reaches its final value to the end of the
 run, at least 5 ms after the bypass opens (limit 1 %); the second is vfilt
 less vcore where the bypass gate falls through the switches' threshold, or
 at the gate's highest point if it never reaches it (limit 1.4 mV). Benches
-``ramp`` and ``dip`` in the same run on the clean clone at 9d3ce7d.
+``ramp`` and ``dip`` in the same run (clean clone at 8446f92).
 
 .. list-table::
    :header-rows: 1
@@ -423,62 +341,66 @@ at the gate's highest point if it never reaches it (limit 1.4 mV). Benches
      - slow
      - fast
    * - Ramp 0 to vdd in 10 us
-     - 0.0098 %, 0.0044 mV
-     - 0.0751 %, 0.0125 mV
-     - 0.0004 %, 0.0044 mV
+     - 0.0115 %, 0.0043 mV
+     - 0.1232 %, 0.0138 mV
+     - 0.0005 %, 0.0044 mV
    * - Ramp in 100 us
-     - 0.0091 %, 0.0045 mV
-     - 0.0433 %, 0.0123 mV
-     - 0.0003 %, 0.0046 mV
+     - 0.0113 %, 0.0043 mV
+     - 0.1232 %, 0.0137 mV
+     - 0.0003 %, 0.0047 mV
    * - Ramp in 1 ms
-     - 0.2003 %, 0.0309 mV
-     - 0.0338 %, 0.012 mV
-     - 0.0003 %, 0.0096 mV
+     - 0.2001 %, 0.0317 mV
+     - 0.1234 %, 0.0137 mV
+     - 0.0003 %, 0.0094 mV
    * - Ramp in 10 ms
-     - 0.0532 %, 0.0804 mV
-     - 0.4233 %, 0.0016 mV
-     - 0.0002 %, 0.2021 mV
+     - 0.0546 %, 0.046 mV
+     - 0.423 %, 0.0023 mV
+     - 0.0002 %, 0.0948 mV
    * - Ramp in 100 ms
-     - 0.0119 %, 0.214 mV
-     - 0.0842 %, 0.0149 mV
-     - 0.0001 %, 0.2254 mV
+     - 0.0119 %, 0.1234 mV
+     - 0.084 %, 0.015 mV
+     - 0.0001 %, 0.0046 mV
    * - 100 us ramp, 5 ms stall 50 mV below the switches' threshold
-     - 0.0043 %, 0.0062 mV
-     - 0.1919 %, 0.0427 mV
+     - 0.0037 %, 0.0085 mV
+     - 0.1859 %, 0.0417 mV
      - 0.0003 %, 0.0051 mV
    * - 100 us ramp, 5 ms stall 20 mV above the rising trip
-     - 0.0795 %, 0.052 mV
-     - 0.0284 %, 0.021 mV
-     - 0.0008 %, 0.0049 mV
+     - 0.0781 %, 0.0641 mV
+     - 0.0603 %, 0.0155 mV
+     - 0.0008 %, 0.0073 mV
    * - Dip to 0.4 V, 1 us edges, held 2 us
-     - 0.0092 %, 0.0048 mV
-     - 0.0422 %, 0.0136 mV
-     - 0.0004 %, 0.006 mV
+     - 0.0111 %, 0.0048 mV
+     - 0.1235 %, 0.0137 mV
+     - 0.0004 %, 0.0059 mV
    * - Dip to 0.4 V, 1 us edges, held 20 us
-     - 0.0093 %, 0.0043 mV
-     - 0.0432 %, 0.0137 mV
-     - 0.0004 %, 0.0034 mV
+     - 0.0111 %, 0.0047 mV
+     - 0.1235 %, 0.0137 mV
+     - 0.0005 %, 0.0031 mV
    * - Dip to 0.4 V, 1 us edges, held 200 us
-     - 0.0093 %, 0.0056 mV
-     - 0.0434 %, 0.0138 mV
-     - 0.0004 %, 0.0034 mV
+     - 0.0112 %, 0.0048 mV
+     - 0.1234 %, 0.0137 mV
+     - 0.0004 %, 0.0063 mV
    * - Dip to 0.4 V, 1 us edges, held 1 ms
-     - 0.0094 %, 0.0043 mV
-     - 0.0431 %, 0.0137 mV
-     - 0.0004 %, 0.0037 mV
+     - 0.0111 %, 0.0043 mV
+     - 0.1234 %, 0.0137 mV
+     - 0.0004 %, 0.0045 mV
    * - Dip to 0.4 V, 1 ms edges, held 1 ms
-     - 0.1277 %, 0.0451 mV
-     - 0.6495 %, 0.1314 mV
-     - 0.0004 %, 0.0082 mV
+     - 0.1275 %, 0.0447 mV
+     - 0.1235 %, 0.0137 mV
+     - 0.0004 %, 0.0081 mV
    * - Dip to 1.0 V, 1 us edges, held 200 us
-     - 0.0087 %, 0.0085 mV
-     - 0.0382 %, 7.5175 mV
-     - 0.0004 %, 0.0061 mV
+     - 0.0101 %, 0.0025 mV
+     - 0.0472 %, 0.0139 mV
+     - 0.0004 %, 0.0024 mV
 
-At slow the shallow dip left the bypass open in this run and the second
-figure was taken in the dip; with itl2 of 200 (clean clone at 1e52faa) it
-read 0.282 mV. The design notes (A shallow dip at slow read by two solvers)
-give what is open.
+The part survives every one of these events at tt, slow and fast. A dip to
+1.0 V held 200 us is too fast for the drawn detector at slow; the rising
+edge at its end empties the timer through the supply kick (a 16 x 16 um
+MIM and two lvt fingers), and the filter re-arms. That kick also holds the
+timer after a fast power-up at slow, where the bypass opens about 5 ms
+after the supply (design notes, A shallow dip missed by the drawn
+detector). The crossings of process, supply and temperature run the same
+events (Crossings and mismatch).
 
 Buffer
 ------
@@ -496,9 +418,8 @@ Curves
 ------
 
 The curves are drawn by the scripts in doc/plots/ (``make plots``) from the
-files that the benches wrote in the sign-off run on the clean clone at
-9d3ce7d (supply-good core extracted, solver settings itl2 of 10 and KLU,
-since reverted; the run did not end SIGNOFF PASS).
+files that the benches wrote in the CI run on the clean clone at 8446f92
+(core extracted).
 
 .. figure:: vref_temperature.png
 
@@ -558,8 +479,8 @@ and b quadratic in T, the filter by its time constant with the bypass, the
 buffer as a follower with its offset, time constant and sourcing limit, the
 mux as a selection and the comparator as a sign with its offset. Bench model
 fits it at each corner from runs of the core, the buffer and the comparator
-and compares it with the whole circuit (figures above). The fits of that
-sign-off run:
+and compares it with the whole circuit (figures above). The fits of the CI
+run on the clean clone at 8446f92:
 
 .. list-table::
    :header-rows: 1
@@ -569,33 +490,33 @@ sign-off run:
      - slow
      - fast
    * - a at 27 C
-     - 0.60852 V
-     - 0.61388 V
-     - 0.60264 V
+     - 0.61149 V
+     - 0.61589 V
+     - 0.60660 V
    * - b at 27 C (per e-fold of native width)
-     - 30.81 mV
-     - 30.44 mV
-     - 31.37 mV
+     - 30.82 mV
+     - 30.56 mV
+     - 31.24 mV
    * - Buffer offset at 27 C
-     - 0.31 mV
-     - 0.16 mV
-     - 0.47 mV
+     - 0.27 mV
+     - 0.13 mV
+     - 0.43 mV
    * - Filter time constant, bypass open
-     - 1.29 ms
-     - 2.86 ms
-     - 0.58 ms
+     - 3.79 ms
+     - 7.14 ms
+     - 1.99 ms
    * - Buffer time constant
-     - 4.0 us
-     - 8.0 us
-     - 2.1 us
+     - 8.8 us
+     - 17.1 us
+     - 4.5 us
    * - Comparator offset, through the mux
      - -0.05 mV
      - 0.05 mV
      - -0.15 mV
    * - Largest residual of the core's law, 0 to 70 C
-     - 0.86 mV
-     - 0.65 mV
-     - 1.10 mV
+     - 0.72 mV
+     - 0.63 mV
+     - 0.96 mV
 
 The model's bypass hold follows the supply-good condition: the supply is
 good while vdd exceeds vcore by GOOD_HEADROOM (0.66 V, an estimate from the
@@ -650,13 +571,13 @@ Layout
 
 .. figure:: core_layout.png
 
-   The drawn core (layout/core.tcl), 177.8 by 489.4 um: the native array in
+   The drawn core (layout/core.tcl), 182.6 by 538.6 um: the native array in
    the middle with the load beside it, the rows of trim switches, bypass
    timer and filter devices below, and the MIM capacitors above.
 
-In the same sign-off run (wander_volt_core) the core is DRC clean and
-matches its schematic in LVS: 171 devices in the schematic, which netgen
-compares as 114 after merging parallel ones, on 57 nets. The bias, buffer,
+In the same CI run (wander_volt_core) the core, 98321 um² with 4088 fF of
+extracted wiring, is DRC clean and matches its schematic in LVS: 247 devices
+and 11 ports. The bias, buffer,
 comparator and test mux are not drawn, and their figures are on schematics
 with estimated wire loads.
 
@@ -664,8 +585,11 @@ Limitations
 -----------
 
 - The trim covers tt, ss, ff and mismatch, not sf and fs (see above).
-- The supply current at fast (2.0 uA) misses the aim of 1 uA at every corner,
-  and the noise from 10 Hz to 100 kHz misses its aim of 150 uV rms at tt and
-  slow.
+- The supply current at fast (2.62 uA) misses the aim of 1 uA at every
+  corner, and the noise from 0.1 to 10 Hz misses its aim of 20 uV rms at
+  every corner (25.9 uV rms at tt).
+- At 1.6 V and 70 C the supply-good detector holds the bypass closed from
+  about code 50 up at sf and ss, codes that those corners never trim to
+  (design notes, The detector at the low supply, hot).
 - Only the core is drawn and extracted.
 - signoff/pending lists every item that is open, with its reason.

@@ -511,7 +511,10 @@ stepping in 31.5 s against 91 s, and vref moved by at most 0.41 uV against
 the sweep that ended every point in gmin stepping. ``signoff sim`` of bench
 ``trim_dc`` at tt with two samples took 81 s, where one sample had taken
 265 to 278 s; ``line`` at tt took 71 s; and ``tc`` at slow read
-57.926 ppm/C against 57.914 on the clean clone at 9d3ce7d.
+57.926 ppm/C against 57.914 on the clean clone at 9d3ce7d. The whole of
+CI on a clean clone then took 2039 s at 114c3b3 and 2052 s at 8446f92
+(the wander_volt spec checks 1492 and 1542 s, against 2917 s at 1e52faa),
+with no sample or corner lost to the solver.
 
 Direct iteration stops sooner than gmin stepping's last step did, and bench
 ``core``, which reads a slope of about 15 uV/C from vcore at 0 and 70 C,

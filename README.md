@@ -77,62 +77,68 @@ gain-of-two buffer).
 
 ## Results
 
-The circuit has changed since the table below: the start-up timer has its
-supply-good condition and the buffer 3.5 pF on gp. Its sign-off run on a
-clean clone has not yet ended SIGNOFF PASS (signoff/pending, ci_time); the
-figures that the latest run measured, with the supply events, the trips,
-the load and vref's own rejection, are in the datasheet (Figures of the
-supply-good core, Supply events). In the run on a clean clone at 9d3ce7d
-the supply current at tt was 0.218 uA and the 0.1 to 10 Hz noise
-25.9 uV rms, over its aim of 20.
-
-The figures below come from `make signoff` (`signoff run` on both
-configurations) on 2026-12-25, at commit a8e3679, which ended SIGNOFF PASS on
-both. The core is simulated on its extracted layout (capacitance only); the
-bias, buffer, comparator and test_mux are schematics with estimated wire
-loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, passives high)
-and fast (ff, 2.0 V, 70 C, passives low). The model rows compare the
-real-number model with the whole circuit, and the logic rows come from
-Icarus and the OpenROAD flow. doc/datasheet.rst gives every corner.
+The figures below come from `.ci/run` on a clean clone at commit 8446f92
+(`signoff run` on both configurations and the tests, 2052 s in all on
+8 cores). Every row of wander_volt was met there, and wander_volt_core
+ended SIGNOFF PASS; wander_volt's verdict was SIGNOFF FAIL only because the
+planted fault supply_good_removed no longer applied to the changed core
+(rebased at be2bd2a with no circuit change). The core is simulated on its
+extracted layout (capacitance only); the bias, buffer, comparator and
+test_mux are schematics with estimated wire loads. The corners are tt
+(1.8 V, 27 C), slow (ss, 1.6 V, 0 C, passives high) and fast (ff, 2.0 V,
+70 C, passives low). The model rows compare the real-number model with the
+whole circuit, and the logic rows come from Icarus and the OpenROAD flow.
+doc/datasheet.rst gives every corner and every supply event.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Supply current, test mode off, code 63 | at most 0.5 uA (stretch 0.25) | 0.166 uA | tt only | met, stretch met |
-| Box TC, 0 to 70 C, after trim | at most 200 ppm/C (stretch 100) | 13.0 ppm/C | 53.4 ppm/C (slow) | met, stretch met |
-| vref after the search, whole circuit, at tt | 0.6895 to 0.7105 V | 0.69944 V | tt only | met |
-| vref after the search, at 27 C | 0.6895 to 0.7105 V | 0.69944 V | 0.69841 V (slow) | met |
-| vref at the picked code, 30 mismatch samples | 0.6895 to 0.7105 V | 0.69741 to 0.70126 V | tt only | met |
-| Line sensitivity, 1.6 to 2.0 V | at most 1 %/V | 0.193 %/V | 0.228 %/V (fast) | met |
-| Supply rejection at 100 kHz at vfilt | at least 30 dB | 53.0 dB | 53.0 dB (tt) | met |
-| Buffer phase margin into 10 pF, mux off and on, 0 and 200 nA load | at least 45 deg | 57.1 deg | 56.2 deg (fast) | met |
-| Settling to 1% after a 100 us supply ramp | at most 2 ms | 0.10 ms | 0.99 ms (slow) | met |
-| Model's trimmed vref against the whole circuit | at most 0.5 % | 0.023 % | 0.177 % (fast) | met |
+| Supply current, test mode off, code 63 | at most 0.5 uA (stretch 0.25) | 0.218 uA | tt only | met, stretch met |
+| Box TC, 0 to 70 C, after trim | at most 200 ppm/C (stretch 100) | 32.3 ppm/C | 57.9 ppm/C (slow) | met, stretch met |
+| vref after the search, whole circuit, at tt | 0.6895 to 0.7105 V | 0.69901 V | tt only | met |
+| vref after the search, at 27 C | 0.6895 to 0.7105 V | 0.69901 V | 0.69842 V (slow) | met |
+| vref at the picked code, 30 mismatch samples | 0.6895 to 0.7105 V | 0.69674 to 0.70106 V | tt only | met |
+| Line sensitivity, 1.6 to 2.0 V | at most 1 %/V | 0.448 %/V | 0.455 %/V (fast) | met |
+| Supply rejection at 100 kHz at vfilt | at least 30 dB | 53.2 dB | 53.2 dB (tt) | met |
+| Buffer phase margin into 10 pF, mux off and on, 0 and 200 nA load | at least 45 deg | 60.9 deg | 59.1 deg (slow) | met |
+| Settling to 1% after a 100 us supply ramp | at most 2 ms | 0.10 ms | 1.15 ms (slow) | met |
+| Model's trimmed vref against the whole circuit | at most 0.5 % | 0.020 % | 0.027 % (fast) | met |
 | Logic bench around the model, failures | 0 | 0 of 240 checks | tt only | met |
 | Outputs unknown after reset in Icarus | 0 | 0 | tt only | met |
 | Worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 124896 ns | | met |
 | Worst hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.121 ns | | met |
 | Violations after detailed routing | 0 | 0 | | met |
-| Supply rejection at vfilt, core alone (wander_volt_core) | at least 30 dB | 66.9 dB | 66.9 dB (tt) | met; DRC clean, LVS match |
-| Model against the whole circuit at every code, 0, 27 and 70 C (project row) | at most 0.5 % | 0.094 % | 0.151 % (fast) | met |
-| Filter's own attenuation at 100 kHz (project row) | at least 20 dB | 34.4 dB | 30.9 dB (fast) | met |
-| vfilt less vcore at DC, leakage at 70 C (project row) | at most 0.5 mV | 0.09 mV | 0.17 mV (slow) | met |
-| Move of that offset between gmin 1e-15 and 1e-16 S (project row) | at most 50 uV | 22 uV | 39 uV (slow) | met |
-| Settling after a dip to 0.4 V for 200 us (project row) | at most 2 ms | 0.34 ms | 1.87 ms (slow) | met |
-| Settling after a code step from 0 to 13 (project row) | at most 2 ms | 0.03 ms | 0.07 ms (slow) | met |
-| Step in vref when test_en falls (project row) | at most 0.5 mV | 0.002 mV | 0.35 mV (slow) | met |
-| DC load sourced with vref within 1% (project row) | at least 200 nA | 41.3 uA | 20.5 uA (slow) | met |
-| Largest code step, 30 mismatch samples (project row) | at most 1.09 % | 0.75 to 0.83 % | tt only | met |
-| Zero-TC point of the core at code 13 (project row) | 0.690 to 0.710 V | 0.7013 V | tt only | met |
-| Buffer settling after the ramp (project row) | at most 500 us | 90 us | 112 us (slow) | met |
-| Comparator output, test mode off (project row) | at most 0.18 V | | 0.22 uV (fast) | met |
-| Supply current at every corner (stretch aim) | at most 1 uA | 0.166 uA | 1.99 uA (fast) | missed (stretch) |
-| vref noise 0.1 to 10 Hz, estimate from .noise (stretch) | at most 20 uV rms | | 19.3 uV rms (tt) | met (stretch) |
-| vref noise 10 Hz to 100 kHz, estimate from .noise (stretch) | at most 150 uV rms | | 195 uV rms (tt) | missed (stretch) |
+| Supply rejection at vfilt, core alone loaded by the buffer's input (wander_volt_core) | at least 30 dB | 53.2 dB | 53.2 dB (tt) | met; DRC clean, LVS match |
+| Model against the whole circuit at every code, 0, 27 and 70 C (project row) | at most 0.5 % | 0.069 % | 0.130 % (fast) | met |
+| Filter's own attenuation at 100 kHz (project row) | at least 20 dB | 35.8 dB | 35.5 dB (fast) | met |
+| vfilt less vcore at DC, junction leakage alone, 0 and 70 C (project row) | at most 0.5 mV | 0.086 mV | 0.132 mV (slow) | met |
+| Move of that offset between gmin 1e-15 and 1e-16 S (project row) | at most 50 uV | 20.4 uV | 36.1 uV (slow) | met |
+| Settling after a dip to 0.4 V for 200 us (project row) | at most 2 ms | 0.23 ms | 0.25 ms (slow) | met |
+| Settling after a code step from 0 to 13 (project row) | at most 2 ms | 0.02 ms | 0.16 ms (slow) | met |
+| Step in vref when test_en falls (project row) | at most 0.5 mV | 0.013 mV | 0.150 mV (slow) | met |
+| DC load sourced with vref within 1%, whole circuit (project row) | at least 200 nA | 61.7 uA | 30.8 uA (slow) | met |
+| Back within 1% after a 0 to 200 nA load step (project row) | at most 2 ms | 51 us | 435 us (slow) | met |
+| Largest code step, 30 mismatch samples (project row) | at most 1.09 % | 0.74 to 0.84 % | tt only | met |
+| Zero-TC point of the core at code 13 (project row) | 0.690 to 0.710 V | 0.7042 V | tt only | met |
+| Buffer settling after the ramp (project row) | at most 500 us | 92 us | 127 us (slow) | met |
+| Comparator output, test mode off (project row) | at most 0.18 V | 0.06 uV | 0.22 uV (fast) | met |
+| Rising trip of the supply-good condition (project row) | at most 1.50 V | 1.358 V | 1.399 V (fast) | met |
+| Rising trip, 3 sigma of 30 mismatch samples at slow (project row) | at most 1.50 V | | 1.455 V (slow) | met |
+| Falling trip less vcore (project row) | at least 0.25 V | 0.644 V | 0.556 V (slow) | met |
+| Supply events: vref within 1% of its DC value over the tail, 13 events (project rows) | at most 1 % | 0.20 % | 0.42 % (slow, 10 ms ramp) | met |
+| Supply events: vfilt less vcore as the bypass opens, 13 events (project rows) | at most 1.4 mV | 0.12 mV | 0.12 mV (tt, 100 ms ramp) | met |
+| vref's least supply rejection, 10 Hz to 1 MHz (aim) | at least 40 dB | 44.2 dB | 43.0 dB (fast) | met (aim) |
+| Supply current at every corner (stretch aim) | at most 1 uA | 0.218 uA | 2.62 uA (fast) | missed (stretch) |
+| vref noise 0.1 to 10 Hz, estimate from .noise (stretch) | at most 20 uV rms | 25.9 uV rms | 25.9 uV rms (tt) | missed (stretch) |
+| vref noise 10 Hz to 100 kHz, estimate from .noise (stretch) | at most 150 uV rms | 97.7 uV rms | 99.0 uV rms (fast) | met (stretch) |
 
-The same run caught every planted fault: the filter's MIM returned to vdd
-(by the supply rejection), the trim switches of bits 3 and 4 crossed (by the
-model's match at every code), the search's decision inverted on bit 3 (by the
-logic bench), and a native unit on the wrong trim bus (by LVS of the core).
+The same run caught four of the five planted faults: the filter's MIM
+returned to vdd (by the supply rejection), the trim switches of bits 3 and 4
+crossed (by the model's match at every code), the search's decision
+inverted on bit 3 (by the logic bench), and a native unit on the wrong trim
+bus (by LVS of the core). The fifth, the supply-good condition taken out of
+the timer, no longer applied to the changed core; rebased at be2bd2a, its
+patched copy fails ramp_1ms_vref at tt (13.32 %) and fast (6.31 %)
+(`signoff sim` of bench ramp on the patched copy).
 
 signoff/pending lists every row, cell and fault that is not met or not built
 yet, with its reason, and CI prints it. The crossings of process, supply and
@@ -208,9 +214,8 @@ write in a sign-off run folder. matplotlib is installed into .venv first:
 
     make plots RUN=build/signoff/wander_volt
 
-The PNGs are committed beside their scripts. Those in doc/ now were drawn
-from the sign-off run on a clean clone at 9d3ce7d (see the datasheet,
-Curves), not from the run of the table above.
+The PNGs are committed beside their scripts. Those in doc/ were drawn from
+the CI run of the table above (clean clone at 8446f92).
 
 `make studies` runs, outside CI, the divider of the specified gain-of-two
 buffer at tt, slow and fast and the candidates for a second trim at tt,
