@@ -120,12 +120,10 @@ closes the bypass for a short time too, so vref settles within 0.17 ms
 Electrical characteristics
 --------------------------
 
-The figures come from ``.ci/run`` on a clean clone at commit 8446f92
-(``signoff run`` on both configurations, 2052 s in all), where every row of
-wander_volt was met and wander_volt_core ended SIGNOFF PASS; that run's
-wander_volt verdict was SIGNOFF FAIL only because the planted fault
-supply_good_removed no longer applied to the changed core, which be2bd2a
-rebased with no circuit change. The core is simulated on its extracted
+The figures come from ``.ci/run`` on a clean clone at commit 452ac04
+(``signoff run`` on both configurations and the tests, 2290 s in all),
+whose verdicts were SIGNOFF PASS for wander_volt and for wander_volt_core;
+the run at 8446f92 gave the same figures. The core is simulated on its extracted
 layout (capacitance only), and the bias, buffer, comparator and test mux on
 their schematics with estimated wire loads. The corners are tt (1.8 V,
 27 C), slow (ss, 1.6 V, 0 C, resistors and capacitors high) and fast (ff,
@@ -331,7 +329,7 @@ and corner from 2 ms after vdd reaches its final value to the end of the
 run, at least 5 ms after the bypass opens (limit 1 %); the second is vfilt
 less vcore where the bypass gate falls through the switches' threshold, or
 at the gate's highest point if it never reaches it (limit 1.4 mV). Benches
-``ramp`` and ``dip`` in the same run (clean clone at 8446f92).
+``ramp`` and ``dip`` in the same run (clean clone at 452ac04).
 
 .. list-table::
    :header-rows: 1
@@ -419,7 +417,7 @@ Curves
 
 The curves are drawn by the scripts in doc/plots/ (``make plots``) from the
 files that the benches wrote in the CI run on the clean clone at 8446f92
-(core extracted).
+(core extracted), which gave the same figures as the run at 452ac04.
 
 .. figure:: vref_temperature.png
 
@@ -480,7 +478,7 @@ buffer as a follower with its offset, time constant and sourcing limit, the
 mux as a selection and the comparator as a sign with its offset. Bench model
 fits it at each corner from runs of the core, the buffer and the comparator
 and compares it with the whole circuit (figures above). The fits of the CI
-run on the clean clone at 8446f92:
+run on the clean clone at 8446f92 (the same at 452ac04):
 
 .. list-table::
    :header-rows: 1

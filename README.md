@@ -77,12 +77,11 @@ gain-of-two buffer).
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone at commit 8446f92
-(`signoff run` on both configurations and the tests, 2052 s in all on
-8 cores). Every row of wander_volt was met there, and wander_volt_core
-ended SIGNOFF PASS; wander_volt's verdict was SIGNOFF FAIL only because the
-planted fault supply_good_removed no longer applied to the changed core
-(rebased at be2bd2a with no circuit change). The core is simulated on its
+The figures below come from `.ci/run` on a clean clone at commit 452ac04,
+which ended SIGNOFF PASS on both configurations and passed the tests, in
+2290 s on 8 cores (with `make crossings` running beside it at the lowest
+priority); the run at 8446f92, before the planted fault supply_good_removed
+was rebased on the changed core, gave the same figures in 2052 s. The core is simulated on its
 extracted layout (capacitance only); the bias, buffer, comparator and
 test_mux are schematics with estimated wire loads. The corners are tt
 (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, passives high) and fast (ff, 2.0 V,
@@ -131,14 +130,12 @@ doc/datasheet.rst gives every corner and every supply event.
 | vref noise 0.1 to 10 Hz, estimate from .noise (stretch) | at most 20 uV rms | 25.9 uV rms | 25.9 uV rms (tt) | missed (stretch) |
 | vref noise 10 Hz to 100 kHz, estimate from .noise (stretch) | at most 150 uV rms | 97.7 uV rms | 99.0 uV rms (fast) | met (stretch) |
 
-The same run caught four of the five planted faults: the filter's MIM
-returned to vdd (by the supply rejection), the trim switches of bits 3 and 4
-crossed (by the model's match at every code), the search's decision
-inverted on bit 3 (by the logic bench), and a native unit on the wrong trim
-bus (by LVS of the core). The fifth, the supply-good condition taken out of
-the timer, no longer applied to the changed core; rebased at be2bd2a, its
-patched copy fails ramp_1ms_vref at tt (13.32 %) and fast (6.31 %)
-(`signoff sim` of bench ramp on the patched copy).
+The same run caught every planted fault: the filter's MIM returned to vdd
+(by the supply rejection), the trim switches of bits 3 and 4 crossed (by the
+model's match at every code), the search's decision inverted on bit 3 (by
+the logic bench), the supply-good condition taken out of the timer (by the
+1 ms ramp, 13.32 % at tt), and a native unit on the wrong trim bus (by LVS of
+the core).
 
 signoff/pending lists every row, cell and fault that is not met or not built
 yet, with its reason, and CI prints it. The crossings of process, supply and
@@ -215,7 +212,8 @@ write in a sign-off run folder. matplotlib is installed into .venv first:
     make plots RUN=build/signoff/wander_volt
 
 The PNGs are committed beside their scripts. Those in doc/ were drawn from
-the CI run of the table above (clean clone at 8446f92).
+the CI run on the clean clone at 8446f92, whose figures the run of the table
+above repeated.
 
 `make studies` runs, outside CI, the divider of the specified gain-of-two
 buffer at tt, slow and fast and the candidates for a second trim at tt,
