@@ -19,11 +19,13 @@ test -s "$deck" && test -s "$cells"
 # critical dimensions, which is most of what the kit's process statistics vary, and two controls with
 # mismatch off (seeds 1 and 2) show that process alone moves it.
 # The seed goes in .option seed, because two runs with one rndseed set from the command line drew differently.
+# itl1 as in the configurations: every DC point starts from scratch in HSPICE mode (design notes, Cause of the
+# slow DC points).
 {
     echo "* trim_dc with process statistics and mismatch, 1.8 V, 27 C"
     echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice mc"
     echo ".param MC_MM_SWITCH=1"
-    echo ".option seed=SEED gmin=1e-15"
+    echo ".option seed=SEED gmin=1e-15 itl1=500"
     echo ".temp 27"
     echo ".param vdd=1.8"
     echo ".include cells.spice"

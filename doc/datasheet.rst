@@ -439,34 +439,42 @@ Process, mismatch and yield
 ---------------------------
 
 The kit's process statistics with mismatch (100 samples, 27 C, ``make
-crossings`` at c9ca83e, core extracted) give a trim yield of 100 of 100, with vref after the
-search at 0.69932 V and a sigma of 0.79 mV. 300 mismatch samples at tt
-(``make mismatch`` at c9ca83e, core extracted) give 300 of 300 inside the window, from
-0.69658 to 0.70129 V, and a largest code step of 0.84 %. The model, fitted at
-tt and drawn 1,000 times with the spread of those process samples (``make
-model-sweep`` at b48d3b6), trims 1,000 of 1,000 into the window, with a worst
-error of 0.51 % at 27 C and 0.73 % over 0 to 70 C. These three runs used the
-same cells as the sign-off run, since no circuit changed after c9ca83e.
+crossings`` at ee9632a, core extracted) give a trim yield of 100 of 100,
+with vref after the search at 0.69917 V and a sigma of 0.90 mV (0.69713 to
+0.70095 V). The 30 mismatch samples of the CI run give 0.69674 to
+0.70106 V at tt and a largest code step of 0.74 to 0.84 %. The 300-sample
+mismatch record (``make mismatch``) was last made before the supply-good
+detector, whose current into vcore changed the DC path, and has not been
+made again on this core (signoff/pending, mismatch_supply_good_core). The
+model sweep (``make model-sweep`` at b48d3b6, 1,000 draws) was fitted on
+the earlier core.
 
-The crossings (Crossings and mismatch, ``make crossings`` at c9ca83e, core
-extracted) show what the three corners do not:
+The crossings (Crossings and mismatch, ``make crossings`` at ee9632a, core
+extracted, with every supply event at every crossing corner) show what the
+three corners do not:
 
 - At sf and fs the 6-bit trim saturates (code 0 and code 63). vref after the
-  search is then 0.734 to 0.747 V and 0.645 to 0.655 V, and the box TC 234
-  and 222 ppm/C. A coarse trim is the planned fix. No code saturated in the
-  100 samples of the kit's process statistics.
-- At ss, 0 C (2.0 V, and 1.6 V with passives low) the search picks code 7
-  where the DC sweep picks 11, so vref after the search is 0.6917 V. It is
-  inside the window, 8 mV low. The specification holds the search at 27 C.
-- ff at 1.6 V and 70 C trims to 0.69856 V with a box TC of 28.4 ppm/C, and
-  ff with passives high to 0.6992 V.
-- Start-up at code 0 leaves vfilt 0.56 mV below vcore at fs, 1.8 V, 70 C and
-  0.62 mV below it at ss, 2.0 V, 0 C, over the 0.5 mV that bench startup
+  search is then 0.737 to 0.749 V and 0.648 to 0.658 V, and the box TC 229.5
+  and 215.5 ppm/C. A second trim is studied in the design notes.
+- At ss, 2.0 V, 0 C the search gives 0.68305 V where the DC sweep gives
+  0.6989 V, below the window; with passives low at 1.6 V it gives
+  0.69383 V. The specification holds the search at 27 C.
+- At fs, 1.8 V, 0 C the bypass opens late: 6 ms after a dip it is still
+  closed, after power-up benches idd and startup (code 0) read it closed at
+  8 and 12 ms, and the ramps of 10 us to 1 ms end less than 5 ms after it
+  opens; at ss, 2.0 V, 0 C bench rearm finds it closed 6 ms after the dip.
+  The move of the filter offset between two gmin values is 61 uV at fs
+  (50 uV allowed), and bench stab's loop-gain measure failed at fs, 0 C.
+- Start-up at code 0 leaves vfilt 0.53 mV below vcore at fs, 1.8 V, 70 C and
+  0.73 mV below it at ss, 2.0 V, 0 C, over the 0.5 mV that bench startup
   allows. Neither corner trims to code 0.
-- At fs, 1.8 V, 0 C a supply dip at code 0 leaves the bypass closed 6 ms
-  after the dip, the move of the filter offset between two gmin values is
-  68 uV (50 uV allowed), and bench core finds no zero-TC point between codes
-  9 and 18.
+- A 1 ms supply ramp at sf, 1.8 V, 0 C leaves vref 1.83 % off its DC value
+  and vfilt 13.0 mV off vcore where the bypass opens, and a dip to 1.0 V
+  held 200 us at ss, 1.6 V, 0 C with passives low leaves the bypass open
+  (73 mV between vfilt and vcore at the gate's highest point, vref's tail
+  within 0.059 %). Every other supply event met 1 % and 1.4 mV at every
+  crossing corner.
+- ff at 1.6 V and 70 C trims to 0.69936 V with a box TC of 4.1 ppm/C.
 
 Real-number model
 -----------------
@@ -582,7 +590,8 @@ with estimated wire loads.
 Limitations
 -----------
 
-- The trim covers tt, ss, ff and mismatch, not sf and fs (see above).
+- The trim covers tt, ss, ff and mismatch, not sf and fs, and some supply
+  events fail at crossing corners outside the three CI corners (see above).
 - The supply current at fast (2.62 uA) misses the aim of 1 uA at every
   corner, and the noise from 0.1 to 10 Hz misses its aim of 20 uV rms at
   every corner (25.9 uV rms at tt).

@@ -627,6 +627,20 @@ one native, vref settles as before (the bypass closed leaves vfilt on
 vcore), and benches ``ramp`` and ``dip`` now run 15 ms past the supply's
 final value.
 
+Crossings on the supply-good core
+---------------------------------
+
+``make crossings`` ran on the changed core (bench inputs as at 8446f92,
+with the supply-event benches at every crossing corner) beside the CI run
+of 452ac04, at the lowest priority. Bench ``core`` at sf_cold, which runs at
+reltol 1e-5, did not finish within signoff's 30 minutes there; it ran again
+alone in 463 s and its figures stand in the record. After CI the remaining
+runs went on with eight at a time in place of five, each with the command of
+``bench/run_crossings.sh``, and the process statistics followed. The
+300 mismatch samples of ``make mismatch``, whose DC path the detector's
+current into vcore changed, were started twice and stopped unfinished for
+want of time; signoff/pending lists them (mismatch_supply_good_core).
+
 Time step of the supply events
 ------------------------------
 

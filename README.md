@@ -139,8 +139,10 @@ the core).
 
 signoff/pending lists every row, cell and fault that is not met or not built
 yet, with its reason, and CI prints it. The crossings of process, supply and
-temperature outside the three corners, and 300 mismatch samples, are in
-doc/crossings.rst.
+temperature outside the three corners, with every supply event, and the
+kit's process statistics are in doc/crossings.rst (make crossings at
+ee9632a); some events fail there, at sf and fs, 0 C, and at ss with passives
+low, and each is listed in signoff/pending.
 
 ## Tools
 
@@ -229,9 +231,9 @@ generated from them:
 
 Both take JOBS=N, the number of simulator runs at once (two unless given).
 They use bench/crossings.toml, a configuration with its own corners and no
-limits, which CI does not run. The last record took 46 minutes for the
-crossings (two runs at a time), 7 for the process statistics and 95 for the
-300 samples (five at a time), side by side with other work on eight cores.
+limits, which CI does not run. The last crossings took 105 minutes of wall
+time (five runs at a time beside a CI run, then eight), and the process
+statistics 11 minutes (eight at a time).
 
 ## Layout of the repository
 
