@@ -638,8 +638,10 @@ alone in 463 s and its figures stand in the record. After CI the remaining
 runs went on with eight at a time in place of five, each with the command of
 ``bench/run_crossings.sh``, and the process statistics followed. The
 300 mismatch samples of ``make mismatch``, whose DC path the detector's
-current into vcore changed, were started twice and stopped unfinished for
-want of time; signoff/pending lists them (mismatch_supply_good_core).
+current into vcore changed, were started three times and stopped
+unfinished for want of time (the last reached about 40 of 300 samples in
+8 minutes with eight at a time, about an hour's work); signoff/pending lists
+them (mismatch_supply_good_core).
 
 Time step of the supply events
 ------------------------------
