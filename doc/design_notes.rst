@@ -653,10 +653,12 @@ falling at 0.547 ms, with vdd near 1.0 V, far below the detector's rising
 trip near 1.4 V: vcore stood at 0.718 V and vfilt at 0.631 V at 0.6 ms, and
 vcore then rose to 0.7845 V while vfilt climbed through the ladder, still
 1.8 mV short at 15 ms. So early in a ramp the detector read the supply good.
-At that point the mirror that feeds detect, and the sink of the good
-inverter, carry almost no current, so good is left to the inverter's PMOS
-and follows vdd. What the detector needs is a power-up default of bad; it is
-not built, and signoff/pending lists the case (crossings_ramp_1m_sf_cold).
+The likely cause, not yet checked by a run with the detector's nodes
+written out: at that point the mirror that feeds detect, and the sink of
+the good inverter, carry almost no current, so good is left to the
+inverter's PMOS and follows vdd. A power-up default of bad would answer it;
+none is built, and signoff/pending lists the case
+(crossings_ramp_1m_sf_cold).
 
 Time step of the supply events
 ------------------------------
