@@ -647,18 +647,18 @@ A 1 ms ramp at sf, 0 C (open)
 -----------------------------
 
 In the crossings at ee9632a the 1 ms ramp at sf, 1.8 V, 0 C left vref
-1.83 % low over the tail. The run's own waveform (bench ``ramp``, files of
-that crossing run, read here and not simulated again) shows the bypass gate
-falling at 0.547 ms, with vdd near 1.0 V, far below the detector's rising
-trip near 1.4 V: vcore stood at 0.718 V and vfilt at 0.631 V at 0.6 ms, and
-vcore then rose to 0.7845 V while vfilt climbed through the ladder, still
-1.8 mV short at 15 ms. So early in a ramp the detector read the supply good.
-The likely cause, not yet checked by a run with the detector's nodes
-written out: at that point the mirror that feeds detect, and the sink of
-the good inverter, carry almost no current, so good is left to the
-inverter's PMOS and follows vdd. A power-up default of bad would answer it;
-none is built, and signoff/pending lists the case
-(crossings_ramp_1m_sf_cold).
+1.83 % low over the tail and read vfilt 12.99 mV off vcore at 0.547 ms. The
+deck of that run, run again with the detector's nodes written out, shows
+why. From 0.3 to 0.6 ms, with vdd at 0.54 to 1.08 V, detect sits near vcore
+(then below 0.1 V), so good follows vdd, bad stays low and the timer is not
+held: it charges to 0.32 V by 0.6 ms. good first dips (0.985 V at 0.7 ms,
+vdd 1.26 V) but bad never rises, the timer reaches vdd and the bypass gate
+falls between 0.7 and 0.8 ms (0.547 ms is where vcore, rising to 0.718 V,
+lifted the switches' threshold past the gate). At 0.8 ms vfilt was
+16.6 mV below vcore and then climbed through the ladder, still 1.8 mV
+short at 15 ms. So before the core's current flows the detector reads the
+supply good; it needs a power-up default of bad. None is built, and
+signoff/pending lists the case (crossings_ramp_1m_sf_cold).
 
 Time step of the supply events
 ------------------------------
