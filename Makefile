@@ -24,7 +24,7 @@ build/spice/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/spice $<
 	@test -s $@
 
-# The core, typed out by its own script
+# The core's schematic and the start values of its replica stack, typed out by its own script
 schematics:
 	$(PYTHON) xschem/gen_core.py
 
@@ -93,15 +93,15 @@ plots: matplotlib
 # take the trim_dc deck that signoff wrote at sf_room.
 CROSSINGS := build/crossings
 JOBS ?= 2                # simulator runs at once for make crossings and make mismatch
-BENCH_INPUTS := $(NETLISTS) build/layout/core.gds build/rtl/search_top.vvp spice/wander_volt.spice $(wildcard bench/*.sp) \
-	bench/fixtures.spice bench/measure.py bench/crossings.toml
+BENCH_INPUTS := $(NETLISTS) build/layout/core.gds build/rtl/search_top.vvp spice/wander_volt.spice spice/core_nodeset.spice $(wildcard bench/*.sp) \
+	bench/fixtures.spice bench/event.spice bench/measure.py bench/crossings.toml
 SUMMARY = $(PYTHON) bench/crossings_summary.py --runs $(CROSSINGS)/runs --mc $(CROSSINGS)/mc --mismatch build/mismatch \
 	--output doc/crossings.rst
 
 crossings: $(CROSSINGS)/runs/seconds $(CROSSINGS)/mc/seconds
 	$(SUMMARY)
 
-$(CROSSINGS)/runs/seconds: $(BENCH_INPUTS) bench/run_crossings.sh
+$(CROSSINGS)/runs/seconds: $(BENCH_INPUTS) bench/run_crossings.sh bench/crossings_summary.py
 	sh bench/run_crossings.sh $(CROSSINGS)/runs $(JOBS)
 
 $(CROSSINGS)/mc/seconds: $(CROSSINGS)/runs/seconds bench/process_mc.sh

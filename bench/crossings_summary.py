@@ -25,8 +25,8 @@ BENCHES = ["trim_dc", "tc", "core", "buffer", "comparator", "line", "startup", "
 MAIN = [("trim_dc", "code"), ("trim_dc", "vref_trimmed_v"), ("search", "vref_trimmed_v"), ("tc", "tc_box_ppm"),
         ("line", "ls_pct_per_v"), ("psr", "psr_100k_db"), ("stab", "pm_deg"), ("startup", "settle_ms"),
         ("core", "ztc_v"), ("idd", "idd_off_ua")]
-# The supply events of bench/run_crossings.sh: the name of each run, its bench and its parameters as signoff
-# prints them after the corner
+# The supply events: the name of each run, its bench and its parameters as signoff prints them after the
+# corner. bench/run_crossings.sh takes its runs from this table (--list-runs).
 EVENTS = [
     ("ramp_10u", "ramp", "ramp=10u stall=0"),
     ("ramp_100u", "ramp", "ramp=100u stall=0"),
@@ -398,13 +398,30 @@ def run_notes(folders):
     return ["The runs behind this file:", ""] + lines + [""] if lines else []
 
 
+def run_list():
+    """The runs of make crossings, one a line for bench/run_crossings.sh: the run's name, its bench, its corner
+    and its parameters as signoff's --at takes them, joined by commas (- for none)."""
+    lines = []
+    for corner, _ in CORNERS:
+        lines += [f"{bench} {bench} {corner} -" for bench in BENCHES]
+        lines += [f"{name} {bench} {corner} {parameters.replace(' ', ',')}" for name, bench, parameters in EVENTS]
+    return lines
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--runs", required=True)
-    parser.add_argument("--mc", required=True)
+    parser.add_argument("--list-runs", action="store_true", help="print the runs of make crossings and stop")
+    parser.add_argument("--runs")
+    parser.add_argument("--mc")
     parser.add_argument("--mismatch")
-    parser.add_argument("--output", required=True)
+    parser.add_argument("--output")
     args = parser.parse_args(argv[1:])
+    if args.list_runs:
+        print("\n".join(run_list()))
+        return 0
+    for name in ("runs", "mc", "output"):
+        if getattr(args, name) is None:
+            parser.error(f"--{name} is required")
     try:
         notes = run_notes([("Crossing runs", args.runs), ("Process statistics with mismatch", args.mc),
                            ("Mismatch, 300 samples", args.mismatch)])

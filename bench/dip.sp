@@ -2,6 +2,7 @@
 
 .include $ROOT/bench/fixtures.spice
 .include $ROOT/spice/wander_volt.spice
+.include $ROOT/bench/event.spice
 
 * The dip starts at 5 ms, once the start-up has settled at every corner.
 vdd vdd_src 0 dc {vdd} pwl(0 0 100u {vdd} 5m {vdd} {5m + edge} {low} {5m + edge + hold} {low} {5m + 2 * edge + hold} {vdd})
@@ -11,13 +12,6 @@ vtest_en test_en_level 0 0
 vtest_sel test_sel_level 0 0
 vforce force 0 0.7
 xfix vdd sel test_en_level test_sel_level force vref cmp reference_fixture
-
-* One bypass switch alone, diode-connected with its source at the target. Its gate-source voltage at 10 nA
-* per square is the switches' threshold here: below it a switch needs over 0.1 ms to follow a 1 pF node.
-vswitch_source switch_source 0 0.7
-iswitch 0 switch_gate 28n
-xswitch switch_gate switch_gate switch_source 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .control
 set num_threads=1
@@ -34,9 +28,8 @@ let vref_dc = v(vref)
 let switch_vth = v(switch_gate) - v(switch_source)
 let dip_start = @vdd[pwl][4]
 let final = @vdd[pwl][10]
-* The supply edge's kick holds the timer empty for up to about 5 ms at slow, so the run goes on 15 ms past
-* the supply's final value, and the post still finds 5 ms past the bypass opening.
-let stop = final + 15e-3
+* The run's length past the supply's final value is the events' own (bench/event.spice).
+let stop = final + @vevent_tail[dc]
 set vref_dc = $&vref_dc
 set switch_vth = $&switch_vth
 set dip_start = $&dip_start

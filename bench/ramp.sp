@@ -2,6 +2,7 @@
 
 .include $ROOT/bench/fixtures.spice
 .include $ROOT/spice/wander_volt.spice
+.include $ROOT/bench/event.spice
 
 vdd vdd_src 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rdd vdd_src vdd 10
@@ -11,13 +12,6 @@ vtest_sel test_sel_level 0 0
 vforce force 0 0.7
 xfix vdd sel test_en_level test_sel_level force vref cmp reference_fixture
 vstall stall_flag 0 {stall}
-
-* One bypass switch alone, diode-connected with its source at the target. Its gate-source voltage at 10 nA
-* per square is the switches' threshold here: below it a switch needs over 0.1 ms to follow a 1 pF node.
-vswitch_source switch_source 0 0.7
-iswitch 0 switch_gate 28n
-xswitch switch_gate switch_gate switch_source 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .control
 set num_threads=1
@@ -62,9 +56,8 @@ if $stall gt 0
   let final = hold_end + $ramp_s
   alter @vdd[pwl] = [ 0 0 $ramp_s $stall_level $&hold_end $stall_level $&final $supply ]
 end
-* The supply edge's kick holds the timer empty for up to about 5 ms at slow, so the run goes on 15 ms past
-* the supply's final value, and the post still finds 5 ms past the bypass opening.
-let stop = final + 15e-3
+* The run's length past the supply's final value is the events' own (bench/event.spice).
+let stop = final + @vevent_tail[dc]
 set stop = $&stop
 set final = $&final
 

@@ -1,6 +1,14 @@
 # Run from the repository root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 
+# The supply edge's discharger has as many fingers as the schematic gives it: the count is read from the
+# schematic's script, so the two cannot part.
+set script [open xschem/gen_core.py]
+if {![regexp {\nSUPPLY_KICK_FINGERS = ([0-9]+)} [read $script] -> supply_kick_fingers]} {
+    error "xschem/gen_core.py: no SUPPLY_KICK_FINGERS"
+}
+close $script
+
 set out build/layout
 file delete -force $out
 file mkdir $out
@@ -307,9 +315,11 @@ foreach kick $kicks {
     mos rearm_$kick sky130_fd_pr__nfet_01v8_lvt $x $nrow 0.42 1 ntop $kick vss timer nbot
     set x [expr {$x + 3.0}]
 }
-# The supply edge's discharger has a second finger (gen_core.py, SUPPLY_KICK_FINGERS)
-mos rearm_kick_supply_b sky130_fd_pr__nfet_01v8_lvt $x $nrow 0.42 1 ntop kick_supply vss timer nbot
-set x [expr {$x + 3.0}]
+# The supply edge's discharger's further fingers, b onwards
+for {set finger 1} {$finger < $supply_kick_fingers} {incr finger} {
+    mos rearm_kick_supply_[string index abcdefgh $finger] sky130_fd_pr__nfet_01v8_lvt $x $nrow 0.42 1 ntop kick_supply vss timer nbot
+    set x [expr {$x + 3.0}]
+}
 mos empty_timer sky130_fd_pr__nfet_01v8_lvt $x $nrow 0.42 1 ntop bad vss timer nbot
 set x [expr {$x + 3.0}]
 mos fall_end sky130_fd_pr__nfet_01v8 $x $nrow 0.42 0.5 ntop bypass_n vss gate_low nbot

@@ -33,15 +33,9 @@ cw_code5 code5 vss 5f
 * from its default start then fails where 64 bypass switches of the supply-good detector's replica stand in
 * series, and on the test mux's guard and sig nodes, which only off switches hold; every point then ended in
 * gmin stepping, and some in ngspice's transient fallback. These nodes sit near vcore and vref (0.6 to 0.8 V),
-* so they start there. A nodeset only seeds the first iterations: the solution is the circuit's own.
+* so they start there (the replica stack's start values are typed out with the core's schematic). A nodeset only
+* seeds the first iterations: the solution is the circuit's own.
 .nodeset v(xmux.guard)=0.7 v(sig)=0.7
-+ v(xcore.replica1)=0.7 v(xcore.replica2)=0.7 v(xcore.replica3)=0.7 v(xcore.replica4)=0.7 v(xcore.replica5)=0.7 v(xcore.replica6)=0.7 v(xcore.replica7)=0.7 v(xcore.replica8)=0.7
-+ v(xcore.replica9)=0.7 v(xcore.replica10)=0.7 v(xcore.replica11)=0.7 v(xcore.replica12)=0.7 v(xcore.replica13)=0.7 v(xcore.replica14)=0.7 v(xcore.replica15)=0.7 v(xcore.replica16)=0.7
-+ v(xcore.replica17)=0.7 v(xcore.replica18)=0.7 v(xcore.replica19)=0.7 v(xcore.replica20)=0.7 v(xcore.replica21)=0.7 v(xcore.replica22)=0.7 v(xcore.replica23)=0.7 v(xcore.replica24)=0.7
-+ v(xcore.replica25)=0.7 v(xcore.replica26)=0.7 v(xcore.replica27)=0.7 v(xcore.replica28)=0.7 v(xcore.replica29)=0.7 v(xcore.replica30)=0.7 v(xcore.replica31)=0.7 v(xcore.replica32)=0.7
-+ v(xcore.replica33)=0.7 v(xcore.replica34)=0.7 v(xcore.replica35)=0.7 v(xcore.replica36)=0.7 v(xcore.replica37)=0.7 v(xcore.replica38)=0.7 v(xcore.replica39)=0.7 v(xcore.replica40)=0.7
-+ v(xcore.replica41)=0.7 v(xcore.replica42)=0.7 v(xcore.replica43)=0.7 v(xcore.replica44)=0.7 v(xcore.replica45)=0.7 v(xcore.replica46)=0.7 v(xcore.replica47)=0.7 v(xcore.replica48)=0.7
-+ v(xcore.replica49)=0.7 v(xcore.replica50)=0.7 v(xcore.replica51)=0.7 v(xcore.replica52)=0.7 v(xcore.replica53)=0.7 v(xcore.replica54)=0.7 v(xcore.replica55)=0.7 v(xcore.replica56)=0.7
-+ v(xcore.replica57)=0.7 v(xcore.replica58)=0.7 v(xcore.replica59)=0.7 v(xcore.replica60)=0.7 v(xcore.replica61)=0.7 v(xcore.replica62)=0.7 v(xcore.replica63)=0.7
+.include core_nodeset.spice
 
 .ends wander_volt_analog

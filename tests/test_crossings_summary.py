@@ -224,3 +224,18 @@ def test_failed_run_with_its_own_line(tmp_path):
         handle.write("1 9\n")
     run = summary.read_run(runs, "line", "fs_cold")
     assert run["error"].startswith("exit 1: line fs_cold: ngspice: exit code 1")
+
+
+def test_run_list_known(capsys):
+    # bench/run_crossings.sh runs these lines: every bench and every event at every corner
+    assert summary.main(["crossings_summary", "--list-runs"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == len(summary.CORNERS) * (len(summary.BENCHES) + len(summary.EVENTS))
+    assert "trim_dc trim_dc sf_cold -" in lines
+    assert "dip_shallow dip ff_passives_high edge=1u,hold=200u,low=1.0" in lines
+    assert "stall_2 ramp ss_high_cold ramp=100u,stall=2" in lines
+
+
+def test_main_without_output_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        summary.main(["crossings_summary", "--runs", str(tmp_path), "--mc", str(tmp_path)])
