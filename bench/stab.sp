@@ -56,14 +56,14 @@ foreach load $loads
     alter iprobe acmag = 0
 
 * voltage injection
-    ac dec 50 100u 100Meg
+    ac dec 50 10u 100Meg
     let tv = -v(vref) / v(loop)
     set voltage_plot = $curplot
 
 * current injection
     alter vprobe acmag = 0
     alter iprobe acmag = 1
-    ac dec 50 100u 100Meg
+    ac dec 50 10u 100Meg
     let ti = i(vprobe) / (1 - i(vprobe))
 
 * loop gain
@@ -77,8 +77,9 @@ foreach load $loads
     meas ac unity when gain_db=0 fall=1
     meas ac phase_at find phase at=unity
 
-* A DC phase away from zero means the loop was probed with the wrong sign. The sweep starts at 100 uHz
-* because a loaded output stage at the slow corner puts the dominant pole near 10 mHz.
+* A DC phase away from zero means the loop was probed with the wrong sign. The sweep starts at 10 uHz
+* because a loaded output stage at the slow corner puts the dominant pole near 10 mHz, and at fs, 0 C with
+* 200 nA of load the loop's 122 dB put the phase at 100 uHz 11.6 degrees down (1.2 at 10 uHz).
     let phase_dc = phase[0]
     if abs(phase_dc) gt 10 or dc_gain lt 20 or unity le 0 or phase_at ge 0
       echo "stab: loop gain measure failed with test_en at $level V and $load A of load"

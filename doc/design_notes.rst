@@ -662,6 +662,22 @@ short at 15 ms. So before the core's current flows the detector reads the
 supply good; it needs a power-up default of bad. None is built, and
 signoff/pending lists the case (crossings_ramp_1m_sf_cold).
 
+Loop gain probed too high at fs, 0 C
+------------------------------------
+
+In the crossings at ee9632a and again at 8734e70, bench ``stab`` stopped at
+fs, 1.8 V, 0 C with 200 nA of load: "loop gain measure failed". The deck
+of the second run, run again with the kit's spinit and the phase at the
+sweep's first point printed, gave a DC gain of 122 dB, a unity-gain
+frequency of 647 Hz and a phase of -94.9 degrees there (85.1 degrees of
+margin), but a phase of -11.6 degrees at 100 uHz, where the bench's sign
+check allows 10. The loop's gain put its dominant pole below the sweep's
+start, so the check read the pole's phase as a probe of the wrong sign.
+The sweep now starts at 10 uHz (phase -1.2 degrees there); its points
+above 100 uHz fall where they did, so every figure at the other corners
+stays the same (the two runs without load at fs, 0 C read 63.4 and
+61.7 degrees both ways).
+
 Time step of the supply events
 ------------------------------
 
