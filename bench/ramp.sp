@@ -63,11 +63,12 @@ set final = $&final
 
 * EVENT
 * A 1 us step resolves the 1 us edges and the kick that follows them. At 5 us the bypass opened 0.1 ms
-* early after a 2 us dip at fast. A ramp of 10 ms or longer moves vdd by at most 1.8 mV in 10 us, and takes
-* a 10 us step.
+* early after a 2 us dip at fast. A ramp of 10 ms or longer moves vdd by at most 0.45 mV in 2.5 us, and takes
+* a 2.5 us step: the bypass gate falls in about 50 us and kicks vcore by a few mV as it does, and with 10 us
+* steps vfilt less vcore read 1.47 mV at sf, 27 C against 0.25 mV with 1 us and 0.625 us.
 let tmax = 1e-6
 if $ramp_s ge 10e-3
-  let tmax = 10e-6
+  let tmax = 2.5e-6
 end
 set tmax = $&tmax
 save vdd vref xfix.xtop.vcore xfix.xtop.vfilt xfix.xtop.xcore.bypass

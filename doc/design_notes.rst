@@ -682,13 +682,11 @@ Time step of the supply events
 ------------------------------
 
 Benches ``ramp`` and ``dip`` run with a largest time step of 1 us, and
-ramps of 10 ms and longer with 10 us. The runs below were repeated with
-the largest step quartered (0.25 us and 2.5 us), from the decks of the
-second sign-off run (commit 6be8f29 with the bench changes of 9d3ce7d under
-way, itl2 of 200 and the Sparse solver), each against the same deck with
-its own step; stall 2 was run with both steps, since its run in that
-sign-off had stopped on a deck error. The verdict of every row is the
-same.
+ramps of 10 ms and longer with 2.5 us. The decks of ``signoff sim`` at
+609b993 (the 1 ms ramp and both stalls at slow and fast, and the crossing
+runs at sf, 1.8 V, 27 C) ran again with ngspice and the kit's spinit, the
+largest step changed and nothing else, and bench ``ramp``'s post read each.
+With the step quartered the verdict of every row is the same:
 
 .. list-table::
    :header-rows: 1
@@ -699,40 +697,38 @@ same.
      - Largest error of the tail, step / quartered (%)
    * - 1 ms ramp
      - slow
-     - 0.0120 / 0.0120
-     - 0.0340 / 0.0342
+     - 0.0137 / 0.0138
+     - 0.1233 / 0.1234
    * - 1 ms ramp
      - fast
-     - 0.0096 / 0.0090
+     - 0.0094 / 0.0098
      - 0.0003 / 0.0003
    * - stall 1 (50 mV below the switches' threshold)
      - slow
-     - 0.0427 / 0.0429
-     - 0.1920 / 0.1932
+     - 0.0417 / 0.0419
+     - 0.1859 / 0.1871
    * - stall 1
      - fast
      - 0.0051 / 0.0051
      - 0.0003 / 0.0003
    * - stall 2 (20 mV above the rising trip)
      - slow
-     - 0.0210 / 0.0210
-     - 0.0286 / 0.0292
+     - 0.0155 / 0.0155
+     - 0.0602 / 0.0608
    * - stall 2
      - fast
-     - 0.0058 / 0.0058
+     - 0.0075 / 0.0058
      - 0.0008 / 0.0008
-   * - 10 ms ramp
-     - fast
-     - 0.8892 / 0.8892
-     - 0.0002 / 0.0002
-   * - 100 ms ramp
-     - fast
-     - 0.6845 / 0.6845
-     - 0.0001 / 0.0001
 
-The limits are 1.4 mV and 1 %. At tt the 100 ms ramp moved from 0.112 mV
-with a 1 us step to 0.214 mV with 10 us (``signoff sim``, see the note
-above), within the same verdict.
+Ramps of 10 ms and longer ran with a 10 us step until the crossings at
+609b993, where the 10 ms ramp at sf, 1.8 V, 27 C read 1.4749 mV at the
+opening (0.0348 mV at ee9632a, same circuit). The bypass gate falls in
+about 50 us and kicks vcore by a few mV as it does; at 10 us that fall
+took five steps, and the opening was read on the kick. The same deck gave
+0.2307 mV with 2.5 us, 0.2527 mV with 1 us and 0.2522 mV with 0.625 us
+(the tail 0.0123, 0.0109, 0.0108 and 0.0108 %), and the 100 ms ramp there
+0.4226 mV with 10 us, 0.2855 mV with 2.5 us and 0.2647 mV with 0.625 us.
+The bench now takes 2.5 us for them, and the crossings ran again with it.
 
 Divider of the specified gain-of-two buffer
 -------------------------------------------
