@@ -149,6 +149,7 @@ def model_parameters(fit):
 
 def run_model(fit, folder, name, samples, plusargs):
     """Compiles bench/model_tb.sv with the fit, runs it on the samples' (a, b, offset) shifts, returns its output."""
+    folder = os.path.abspath(folder)   # the tools run inside the folder, so a relative path would be taken twice
     iverilog = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     if iverilog is None or vvp is None:

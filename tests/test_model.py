@@ -105,6 +105,18 @@ def test_model_parameters_needs_every_fit():
         model.model_parameters({"A0": 0.6})
 
 
+def test_run_model_in_a_relative_folder(tmp_path, monkeypatch):
+    # make model-sweep passes a relative work folder, and the tools run inside it
+    fit = {"A0": 0.60852, "A1": -3.9355e-4, "A2": -5.7904e-7, "B0": 0.030812, "B1": 1.3069e-4, "B2": 2.4497e-7,
+           "FILTER_TAU": 1.29e-3, "O0": 3.1203e-4, "O1": 2.8988e-7, "O2": -2.4319e-9, "BUFFER_TAU": 4.04e-6,
+           "SOURCE_LIMIT": 41.3e-6, "CMP_OFFSET": -5e-5}
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "work").mkdir()
+    text = model.run_model(fit, "work", "relative", [[0.0, 0.0, 0.0]], ["+vdd=1.8", "+target=0.7"])
+    assert "samples 1" in text.splitlines()
+    assert (tmp_path / "work" / "relative.vvp").exists()
+
+
 # SWEEP
 
 def fit_log(tmp_path, skip=None, twice=None):
