@@ -632,24 +632,30 @@ final value.
 Crossings on the supply-good core
 ---------------------------------
 
-``make crossings`` ran on the changed core (bench inputs as at 8446f92,
-with the supply-event benches at every crossing corner) beside the CI run
-of 452ac04, at the lowest priority. Bench ``core`` at sf_cold, which runs at
-reltol 1e-5, did not finish within signoff's 30 minutes there; it ran again
-alone in 463 s and its figures stand in the record. After CI the remaining
-runs went on with eight at a time in place of five, each with the command of
-``bench/run_crossings.sh``, and the process statistics followed. The
-300 mismatch samples of ``make mismatch``, whose DC path the detector's
-current into vcore changed, were started three times and stopped
-unfinished for want of time (the last reached about 40 of 300 samples in
-8 minutes with eight at a time, about an hour's work); signoff/pending lists
-them (mismatch_supply_good_core).
+``make crossings`` first ran on the changed core (bench inputs as at
+8446f92) beside the CI run of 452ac04, at the lowest priority, and took
+105 minutes; bench ``core`` at sf_cold, which runs at reltol 1e-5, did not
+finish within signoff's 30 minutes there and ran again alone. The 300
+mismatch samples of ``make mismatch`` were started three times in that
+period and stopped unfinished for want of time.
+
+The record in doc/crossings.rst now comes from runs with nothing else on
+the machine: ``make mismatch`` at 8734e70 (300 samples, 29.2 minutes with
+eight at a time; vref after the search 0.69564 to 0.70111 V, sigma
+0.916 mV, every sample within the window, largest code step 0.7354 to
+0.8382 %), and ``make crossings`` at 54469a0 (28.7 minutes with eight at a
+time, and 2.8 minutes for the process statistics: 100 of 100 trimmed,
+0.69917 V, sigma 0.90 mV). Between the two only benches changed (``stab``
+and ``ramp``, below) and the circuit did not. The crossings at 609b993,
+between them, gave the same failures and found the 10 ms ramp's
+time-step error (Time step of the supply events).
 
 A 1 ms ramp at sf, 0 C (open)
 -----------------------------
 
-In the crossings at ee9632a the 1 ms ramp at sf, 1.8 V, 0 C left vref
-1.83 % low over the tail and read vfilt 12.99 mV off vcore at 0.547 ms. The
+In the crossings at ee9632a, and again at 54469a0, the 1 ms ramp at sf,
+1.8 V, 0 C left vref 1.83 % low over the tail and read vfilt 12.99 mV off
+vcore at 0.547 ms. The
 deck of that run, run again with the detector's nodes written out, shows
 why. From 0.3 to 0.6 ms, with vdd at 0.54 to 1.08 V, detect sits near vcore
 (then below 0.1 V), so good follows vdd, bad stays low and the timer is not
@@ -661,6 +667,30 @@ lifted the switches' threshold past the gate). At 0.8 ms vfilt was
 short at 15 ms. So before the core's current flows the detector reads the
 supply good; it needs a power-up default of bad. None is built, and
 signoff/pending lists the case (crossings_ramp_1m_sf_cold).
+
+The bypass opening late at fs, 0 C (open)
+-----------------------------------------
+
+In the crossings at fs, 1.8 V, 0 C the bypass opens so late after power-up
+that the ramps of 10 us, 100 us and 1 ms end less than 5 ms after it, and
+benches ``idd`` and ``startup`` (code 0) read it closed. The deck of the
+10 us ramp there (crossings at 54469a0), run again with the timer, the
+supply kick's node and the detector written out, shows why. The detector
+reads good from 5 us on and bad stays low, so the timer is not held by the
+supply condition. The supply kick's node rises to 1.61 V with the supply
+and then falls almost in a straight line, about 0.13 V per ms (1.45 V at 1
+ms, 0.86 V at 5 ms, 0.34 V at 9 ms): its only pull-down is the native with
+its gate on vss, whose zero-VGS current there, about 80 pA on the 16 x 16
+um MIM (near 0.5 pF) and its wiring, sets that slope. While the node stays
+above about 0.35 V the two lvt fingers hold the timer empty against its
+mirror; the timer leaves zero near 9 ms and nears vdd by 11 ms, and the
+bypass gate falls through the switches' threshold at 11.25 ms, 11.24 ms
+after the supply reached 1.8 V. The test-mode kick, on an 8 x 8 um MIM with the same native,
+is empty by 3.5 ms. vfilt sat on vcore throughout, and vref is right; what
+fails is the time the filter stays bypassed. A pull-down that scales with
+the core's current and still holds the kick through the end of a shallow
+dip at slow (see A shallow dip missed by the drawn detector) is not built;
+signoff/pending lists the case (crossings_rearm_fs_cold).
 
 Loop gain probed too high at fs, 0 C
 ------------------------------------

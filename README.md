@@ -140,9 +140,10 @@ the core).
 signoff/pending lists every row, cell and fault that is not met or not built
 yet, with its reason, and CI prints it. The crossings of process, supply and
 temperature outside the three corners, with every supply event, and the
-kit's process statistics are in doc/crossings.rst (make crossings at
-ee9632a); some events fail there, at sf and fs, 0 C, and at ss with passives
-low, and each is listed in signoff/pending.
+kit's process statistics and 300 mismatch samples are in doc/crossings.rst
+(make crossings at 54469a0, make mismatch at 8734e70, same circuit); some
+events fail there, at sf and fs, 0 C, and at ss with passives low, and each
+is listed in signoff/pending.
 
 ## Tools
 
@@ -231,9 +232,9 @@ generated from them:
 
 Both take JOBS=N, the number of simulator runs at once (two unless given).
 They use bench/crossings.toml, a configuration with its own corners and no
-limits, which CI does not run. The last crossings took 105 minutes of wall
-time (five runs at a time beside a CI run, then eight), and the process
-statistics 11 minutes (eight at a time).
+limits, which CI does not run. With eight runs at a time and nothing else
+on the machine, the last crossings took 28.7 minutes of wall time, the
+process statistics 2.8 minutes and the 300 mismatch samples 29.2 minutes.
 
 ## Layout of the repository
 
