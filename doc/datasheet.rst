@@ -439,17 +439,18 @@ Process, mismatch and yield
 ---------------------------
 
 The kit's process statistics with mismatch (100 samples, 27 C, ``make
-crossings`` at ee9632a, core extracted) give a trim yield of 100 of 100,
+crossings`` at 54469a0, core extracted) give a trim yield of 100 of 100,
 with vref after the search at 0.69917 V and a sigma of 0.90 mV (0.69713 to
-0.70095 V). The 30 mismatch samples of the CI run give 0.69674 to
-0.70106 V at tt and a largest code step of 0.74 to 0.84 %. The 300-sample
-mismatch record (``make mismatch``) was last made before the supply-good
-detector, whose current into vcore changed the DC path, and has not been
-made again on this core (signoff/pending, mismatch_supply_good_core). The
-model sweep (``make model-sweep`` at b48d3b6, 1,000 draws) was fitted on
-the earlier core.
+0.70095 V). The 300-sample mismatch record (``make mismatch`` at 8734e70,
+tt, 27 C, core extracted) gives 0.69564 to 0.70111 V after the search,
+with a mean of 0.69896 V and a sigma of 0.916 mV, every sample within the
+window, and a largest code step of 0.7354 to 0.8382 %. The 30 mismatch
+samples of the CI run give 0.69674 to 0.70106 V and 0.74 to 0.84 %.
+The model sweep (Model sweep, ``make model-sweep`` with its fits at
+693190c and 1,000 draws from the spreads of these runs) trims 1,000 of
+1,000 draws, at 0.69907 V with a sigma of 0.82 mV.
 
-The crossings (Crossings and mismatch, ``make crossings`` at ee9632a, core
+The crossings (Crossings and mismatch, ``make crossings`` at 54469a0, core
 extracted, with every supply event at every crossing corner) show what the
 three corners do not:
 
@@ -463,8 +464,10 @@ three corners do not:
   closed, after power-up benches idd and startup (code 0) read it closed at
   8 and 12 ms, and the ramps of 10 us to 1 ms end less than 5 ms after it
   opens; at ss, 2.0 V, 0 C bench rearm finds it closed 6 ms after the dip.
-  The move of the filter offset between two gmin values is 61 uV at fs
-  (50 uV allowed), and bench stab's loop-gain measure failed at fs, 0 C.
+  The supply kick's node falls there at only about 0.13 V/ms, and its
+  dischargers hold the timer empty for about 9 ms (design notes, The
+  bypass opening late at fs, 0 C). The move of the filter offset between
+  two gmin values is 61 uV at fs (50 uV allowed).
 - Start-up at code 0 leaves vfilt 0.53 mV below vcore at fs, 1.8 V, 70 C and
   0.73 mV below it at ss, 2.0 V, 0 C, over the 0.5 mV that bench startup
   allows. Neither corner trims to code 0.
@@ -473,7 +476,7 @@ three corners do not:
   held 200 us at ss, 1.6 V, 0 C with passives low leaves the bypass open
   (73 mV between vfilt and vcore at the gate's highest point, vref's tail
   within 0.059 %). Every other supply event met 1 % and 1.4 mV at every
-  crossing corner.
+  crossing corner, apart from the ramps at fs, 0 C above.
 - ff at 1.6 V and 70 C trims to 0.69936 V with a box TC of 4.1 ppm/C.
 
 Real-number model
