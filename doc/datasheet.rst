@@ -120,10 +120,10 @@ closes the bypass for a short time too, so vref settles within 0.17 ms
 Electrical characteristics
 --------------------------
 
-The figures come from ``.ci/run`` on a clean clone at commit 452ac04
-(``signoff run`` on both configurations and the tests, 2290 s in all),
-whose verdicts were SIGNOFF PASS for wander_volt and for wander_volt_core;
-the run at 8446f92 gave the same figures. The core is simulated on its extracted
+The figures come from ``.ci/run`` on a clean clone at commit 4b88905
+(``signoff run`` on both configurations and the tests, 1210 s in all, with
+an empty HOME), whose verdicts were SIGNOFF PASS for wander_volt and for
+wander_volt_core. The core is simulated on its extracted
 layout (capacitance only), and the bias, buffer, comparator and test mux on
 their schematics with estimated wire loads. The corners are tt (1.8 V,
 27 C), slow (ss, 1.6 V, 0 C, resistors and capacitors high) and fast (ff,
@@ -329,7 +329,7 @@ and corner from 2 ms after vdd reaches its final value to the end of the
 run, at least 5 ms after the bypass opens (limit 1 %); the second is vfilt
 less vcore where the bypass gate falls through the switches' threshold, or
 at the gate's highest point if it never reaches it (limit 1.4 mV). Benches
-``ramp`` and ``dip`` in the same run (clean clone at 452ac04).
+``ramp`` and ``dip`` in the same run (clean clone at 4b88905).
 
 .. list-table::
    :header-rows: 1
@@ -340,56 +340,56 @@ at the gate's highest point if it never reaches it (limit 1.4 mV). Benches
      - fast
    * - Ramp 0 to vdd in 10 us
      - 0.0115 %, 0.0043 mV
-     - 0.1232 %, 0.0138 mV
+     - 0.1232 %, 0.0137 mV
      - 0.0005 %, 0.0044 mV
    * - Ramp in 100 us
      - 0.0113 %, 0.0043 mV
      - 0.1232 %, 0.0137 mV
      - 0.0003 %, 0.0047 mV
    * - Ramp in 1 ms
-     - 0.2001 %, 0.0317 mV
-     - 0.1234 %, 0.0137 mV
+     - 0.2001 %, 0.0316 mV
+     - 0.1233 %, 0.0137 mV
      - 0.0003 %, 0.0094 mV
    * - Ramp in 10 ms
-     - 0.0546 %, 0.046 mV
-     - 0.423 %, 0.0023 mV
-     - 0.0002 %, 0.0948 mV
+     - 0.0527 %, 0.0752 mV
+     - 0.4232 %, 0.0008 mV
+     - 0.0002 %, 0.0089 mV
    * - Ramp in 100 ms
-     - 0.0119 %, 0.1234 mV
-     - 0.084 %, 0.015 mV
-     - 0.0001 %, 0.0046 mV
+     - 0.0119 %, 0.1104 mV
+     - 0.084 %, 0.0149 mV
+     - 0.0001 %, 0.0089 mV
    * - 100 us ramp, 5 ms stall 50 mV below the switches' threshold
      - 0.0037 %, 0.0085 mV
      - 0.1859 %, 0.0417 mV
      - 0.0003 %, 0.0051 mV
    * - 100 us ramp, 5 ms stall 20 mV above the rising trip
-     - 0.0781 %, 0.0641 mV
-     - 0.0603 %, 0.0155 mV
-     - 0.0008 %, 0.0073 mV
+     - 0.078 %, 0.0638 mV
+     - 0.0602 %, 0.0155 mV
+     - 0.0008 %, 0.0075 mV
    * - Dip to 0.4 V, 1 us edges, held 2 us
      - 0.0111 %, 0.0048 mV
-     - 0.1235 %, 0.0137 mV
-     - 0.0004 %, 0.0059 mV
+     - 0.1232 %, 0.0137 mV
+     - 0.0005 %, 0.0023 mV
    * - Dip to 0.4 V, 1 us edges, held 20 us
      - 0.0111 %, 0.0047 mV
-     - 0.1235 %, 0.0137 mV
-     - 0.0005 %, 0.0031 mV
+     - 0.1232 %, 0.0137 mV
+     - 0.0005 %, 0.007 mV
    * - Dip to 0.4 V, 1 us edges, held 200 us
-     - 0.0112 %, 0.0048 mV
-     - 0.1234 %, 0.0137 mV
-     - 0.0004 %, 0.0063 mV
+     - 0.0111 %, 0.0048 mV
+     - 0.1232 %, 0.0137 mV
+     - 0.0005 %, 0.0061 mV
    * - Dip to 0.4 V, 1 us edges, held 1 ms
-     - 0.0111 %, 0.0043 mV
-     - 0.1234 %, 0.0137 mV
-     - 0.0004 %, 0.0045 mV
+     - 0.0112 %, 0.0043 mV
+     - 0.1232 %, 0.0137 mV
+     - 0.0004 %, 0.0044 mV
    * - Dip to 0.4 V, 1 ms edges, held 1 ms
      - 0.1275 %, 0.0447 mV
-     - 0.1235 %, 0.0137 mV
+     - 0.1233 %, 0.0137 mV
      - 0.0004 %, 0.0081 mV
    * - Dip to 1.0 V, 1 us edges, held 200 us
      - 0.0101 %, 0.0025 mV
-     - 0.0472 %, 0.0139 mV
-     - 0.0004 %, 0.0024 mV
+     - 0.047 %, 0.0138 mV
+     - 0.0004 %, 0.0031 mV
 
 The part survives every one of these events at tt, slow and fast. A dip to
 1.0 V held 200 us is too fast for the drawn detector at slow; the rising
@@ -417,7 +417,8 @@ Curves
 
 The curves are drawn by the scripts in doc/plots/ (``make plots``) from the
 files that the benches wrote in the CI run on the clean clone at 8446f92
-(core extracted), which gave the same figures as the run at 452ac04.
+(core extracted); benches tc, psr and startup gave the same figures in the
+run at 4b88905.
 
 .. figure:: vref_temperature.png
 
@@ -489,7 +490,7 @@ buffer as a follower with its offset, time constant and sourcing limit, the
 mux as a selection and the comparator as a sign with its offset. Bench model
 fits it at each corner from runs of the core, the buffer and the comparator
 and compares it with the whole circuit (figures above). The fits of the CI
-run on the clean clone at 8446f92 (the same at 452ac04):
+run on the clean clone at 4b88905 (the same at 8446f92 and 452ac04):
 
 .. list-table::
    :header-rows: 1

@@ -77,12 +77,10 @@ gain-of-two buffer).
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone at commit 452ac04,
-which ended SIGNOFF PASS on both configurations and passed the tests, in
-2290 s on 8 cores (with `make crossings` running beside it at the lowest
-priority); the run at 8446f92, before the planted fault supply_good_removed
-was rebased on the changed core, gave the same figures in 2052 s. The core is simulated on its
-extracted layout (capacitance only); the bias, buffer, comparator and
+The figures below come from `.ci/run` on a clean clone at commit 4b88905,
+with an empty HOME, which ended SIGNOFF PASS on both configurations and
+passed the tests, in 1210 s on 8 cores with nothing else running. The core
+is simulated on its extracted layout (capacitance only); the bias, buffer, comparator and
 test_mux are schematics with estimated wire loads. The corners are tt
 (1.8 V, 27 C), slow (ss, 1.6 V, 0 C, passives high) and fast (ff, 2.0 V,
 70 C, passives low). The model rows compare the real-number model with the
@@ -124,7 +122,7 @@ doc/datasheet.rst gives every corner and every supply event.
 | Rising trip, 3 sigma of 30 mismatch samples at slow (project row) | at most 1.50 V | | 1.455 V (slow) | met |
 | Falling trip less vcore (project row) | at least 0.25 V | 0.644 V | 0.556 V (slow) | met |
 | Supply events: vref within 1% of its DC value over the tail, 13 events (project rows) | at most 1 % | 0.20 % | 0.42 % (slow, 10 ms ramp) | met |
-| Supply events: vfilt less vcore as the bypass opens, 13 events (project rows) | at most 1.4 mV | 0.12 mV | 0.12 mV (tt, 100 ms ramp) | met |
+| Supply events: vfilt less vcore as the bypass opens, 13 events (project rows) | at most 1.4 mV | 0.11 mV | 0.11 mV (tt, 100 ms ramp) | met |
 | vref's least supply rejection, 10 Hz to 1 MHz (aim) | at least 40 dB | 44.2 dB | 43.0 dB (fast) | met (aim) |
 | Supply current at every corner (stretch aim) | at most 1 uA | 0.218 uA | 2.62 uA (fast) | missed (stretch) |
 | vref noise 0.1 to 10 Hz, estimate from .noise (stretch) | at most 20 uV rms | 25.9 uV rms | 25.9 uV rms (tt) | missed (stretch) |
@@ -215,8 +213,8 @@ write in a sign-off run folder. matplotlib is installed into .venv first:
     make plots RUN=build/signoff/wander_volt
 
 The PNGs are committed beside their scripts. Those in doc/ were drawn from
-the CI run on the clean clone at 8446f92, whose figures the run of the table
-above repeated.
+the CI run on the clean clone at 8446f92; the benches they draw (tc, psr and
+startup) gave the same figures in the run of the table above.
 
 `make studies` runs, outside CI, the divider of the specified gain-of-two
 buffer at tt, slow and fast and the candidates for a second trim at tt,
