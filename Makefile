@@ -93,8 +93,9 @@ plots: matplotlib
 # take the trim_dc deck that signoff wrote at sf_room.
 CROSSINGS := build/crossings
 JOBS ?= 2                # simulator runs at once for make crossings and make mismatch
-BENCH_INPUTS := $(NETLISTS) build/layout/core.gds build/rtl/search_top.vvp spice/wander_volt.spice spice/core_nodeset.spice $(wildcard bench/*.sp) \
-	bench/fixtures.spice bench/event.spice bench/measure.py bench/crossings.toml
+BENCH_INPUTS := $(NETLISTS) build/layout/core.gds build/rtl/search_top.vvp spice/wander_volt.spice \
+	xschem/core_nodeset.spice $(wildcard bench/*.sp) bench/fixtures.spice bench/event.spice bench/measure.py \
+	bench/crossings.toml
 SUMMARY = $(PYTHON) bench/crossings_summary.py --runs $(CROSSINGS)/runs --mc $(CROSSINGS)/mc --mismatch build/mismatch \
 	--output doc/crossings.rst
 
@@ -145,8 +146,9 @@ studies: all
 
 # MODEL SWEEP
 # Outside CI. Bench model fits the model at tt, slow and fast; the model then trims every corner and 1,000
-# samples drawn with the spreads in model/spreads.csv, and doc/model_sweep.rst is written from it.
-# make model-spreads writes model/spreads.csv again from the sample folders of make crossings and make mismatch.
+# samples drawn with the spreads in bench/model_spreads.csv, and doc/model_sweep.rst is written from it.
+# make model-spreads writes bench/model_spreads.csv again from the sample folders of make crossings and
+# make mismatch.
 MODEL_SWEEP := build/model-sweep
 
 model-sweep: all
@@ -155,11 +157,11 @@ model-sweep: all
 	start=$$(date +%s); commit=$$(git describe --always --dirty); \
 	signoff sim signoff/wander_volt.toml model --corner tt,slow,fast -j $(JOBS) --out $(MODEL_SWEEP)/fits \
 		> $(MODEL_SWEEP)/fits.log 2>&1 || { tail -20 $(MODEL_SWEEP)/fits.log; exit 1; }; \
-	$(PYTHON) bench/model_sweep.py --fits $(MODEL_SWEEP)/fits --spreads model/spreads.csv --work $(MODEL_SWEEP)/runs \
+	$(PYTHON) bench/model_sweep.py --fits $(MODEL_SWEEP)/fits --spreads bench/model_spreads.csv --work $(MODEL_SWEEP)/runs \
 		--output doc/model_sweep.rst --seconds $$(( $$(date +%s) - start )) --commit $$commit
 
 model-spreads:
-	$(PYTHON) bench/model_spreads.py --mc $(CROSSINGS)/mc --mismatch build/mismatch --output model/spreads.csv
+	$(PYTHON) bench/model_spreads.py --mc $(CROSSINGS)/mc --mismatch build/mismatch --output bench/model_spreads.csv
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ xcode sel code0 code1 code2 code3 code4 code5 vdda code_driver
 vtest test_en_level 0 0
 xtest test_en_level test_en digital_pin
 xcore vdda 0 code0 code1 code2 code3 code4 code5 test_en vcore vfilt core
-.include $ROOT/spice/core_nodeset.spice
+.include $ROOT/xschem/core_nodeset.spice
 
 * The search reads a slope of about 15 uV/C from vcore at 0 and 70 C, so Newton's method stops at 10 ppm of
 * each node voltage in place of the default 0.1 %: with 1e-3 the zero-TC point read 0.70387 V at tt, with

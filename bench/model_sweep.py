@@ -150,7 +150,7 @@ def write_record(path, corners, spreads, sampled, commit, seconds, count):
     lines += [f"{count} samples", "-" * (len(str(count)) + 8), "",
               f"The samples are drawn around the tt fit from the spread of the {spreads['samples']} samples of the",
               "kit's process statistics with mismatch in make crossings (commit "
-              f"{spreads['commit']}), recorded in model/spreads.csv: a and b of vref = a + b ln(5 + code) and the",
+              f"{spreads['commit']}), recorded in bench/model_spreads.csv: a and b of vref = a + b ln(5 + code) and the",
               f"comparator offset, jointly normal with that covariance, seed {SEED}. The temperature coefficients",
               "of a and b stay at the tt fit, since the samples were run at 27 C only. The mismatch of single",
               "native units, which moves each code step on its own, is not in the model's law. The largest code",

@@ -504,7 +504,7 @@ the test mux's guard and sig nodes with the buffer in the circuit (taking
 out the vfilt switch, the guard switches or the vref switches each cured
 it). The whole circuit now carries start values for those 65 nodes (a
 nodeset of 0.7 V: the mux's in ``spice/wander_volt.spice``, the replica
-stack's in ``spice/core_nodeset.spice``, which ``xschem/gen_core.py``
+stack's in ``xschem/core_nodeset.spice``, which ``xschem/gen_core.py``
 types out and which the whole circuit and the core-alone decks include),
 and the configuration allows 500
 iterations from scratch (itl1). In a scratch deck of ``trim_dc`` at tt,

@@ -36,6 +36,6 @@ cw_code5 code5 vss 5f
 * so they start there (the replica stack's start values are typed out with the core's schematic). A nodeset only
 * seeds the first iterations: the solution is the circuit's own.
 .nodeset v(xmux.guard)=0.7 v(sig)=0.7
-.include core_nodeset.spice
+.include ../xschem/core_nodeset.spice
 
 .ends wander_volt_analog

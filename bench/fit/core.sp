@@ -11,7 +11,7 @@ xcode sel code0 code1 code2 code3 code4 code5 vdda code_driver
 vtest test_en_level 0 0
 xtest test_en_level test_en digital_pin
 xcore vdda 0 code0 code1 code2 code3 code4 code5 test_en vcore vfilt core
-.include @ROOT@/spice/core_nodeset.spice
+.include @ROOT@/xschem/core_nodeset.spice
 
 .control
 set num_threads=1

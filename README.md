@@ -139,7 +139,8 @@ signoff/pending lists every row, cell and fault that is not met or not built
 yet, with its reason, and CI prints it. The crossings of process, supply and
 temperature outside the three corners, with every supply event, and the
 kit's process statistics and 300 mismatch samples are in doc/crossings.rst
-(make crossings at 54469a0, make mismatch at 8734e70, same circuit); some
+(make crossings at 54469a0, make mismatch at 8734e70, same circuit, core
+extracted); some
 events fail there, at sf and fs, 0 C, and at ss with passives low, and each
 is listed in signoff/pending.
 
@@ -200,7 +201,7 @@ test, both in Icarus (bench logic):
 
 `make model-sweep` fits the model at tt, slow and fast, trims it at each
 corner and on 1,000 samples drawn with the spreads of the process and
-mismatch runs (model/spreads.csv, written by `make model-spreads` from the
+mismatch runs (bench/model_spreads.csv, written by `make model-spreads` from the
 sample folders of `make crossings` and `make mismatch`), and writes
 doc/model_sweep.rst. It takes JOBS=N like the crossings below.
 
@@ -238,13 +239,13 @@ process statistics 2.8 minutes and the 300 mismatch samples 29.2 minutes.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (core, bias, buffer, comparator, test_mux), and gen_core.py, which types out the core |
+| xschem/ | leaf cells (core, bias, buffer, comparator, test_mux), and gen_core.py, which types out the core and the start values of its replica stack (core_nodeset.spice) |
 | layout/ | Magic script that draws the core, and the script of its picture |
 | spice/ | hand-written top level with wire loads |
 | rtl/ | trim_sar.sv, trim_shift.sv, trim_logic.sv |
-| model/ | the real-number model, and the spreads that its samples are drawn with |
+| model/ | the real-number model |
 | flow/ | ORFS design configuration, SDC and the script that runs the flow and times the result |
-| bench/ | ngspice benches, their fixtures, the tester program for the search, the measurement code, the model's fit and its testbenches, the logic bench, and the crossing and mismatch runs |
+| bench/ | ngspice benches, their fixtures, the tester program for the search, the measurement code, the model's fit and its testbenches, the logic bench, the crossing and mismatch runs, and the spreads that the model sweep draws with (model_spreads.csv, from model_spreads.py) |
 | signoff/ | the signoff configurations (the whole circuit, and the drawn core alone), the locked limits and the pending list |
 | tests/ | pytest and Icarus tests, cases/ for their input files, faults/ for planted bugs |
 | doc/ | design review, design notes, layout notes, the picture of the core, the datasheet plots and their scripts (plots/) |
