@@ -126,6 +126,7 @@ def run(command, folder, log_name):
 
 
 def simulate(name, folder, header, netlist):
+    folder = os.path.abspath(folder)   # ngspice runs inside the folder, so a relative path would be taken twice
     with open(os.path.join(ROOT, "bench", "fit", f"{name}.sp")) as handle:
         deck = handle.read()
     deck = deck.replace("@HEADER@", header).replace("@NETLIST@", netlist).replace("@ROOT@", ROOT)

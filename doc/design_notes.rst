@@ -760,6 +760,18 @@ took five steps, and the opening was read on the kick. The same deck gave
 0.4226 mV with 10 us, 0.2855 mV with 2.5 us and 0.2647 mV with 0.625 us.
 The bench now takes 2.5 us for them, and the crossings ran again with it.
 
+Model sweep stopped on a relative folder
+----------------------------------------
+
+``make model-sweep`` at 734e4c2 stopped at its first model run: iverilog
+could not write build/model-sweep/runs/nominal_tt.vvp. The model runner
+(bench/model.py) runs iverilog and vvp inside the run folder but named
+their files by the folder's path as given, and ``make`` gives a relative
+one, so the path was taken twice. Bench ``model`` under signoff had not
+met it, since signoff gives an absolute folder. The runner and the deck
+runner now take the folder's absolute path, and a test runs the model in a
+relative folder (tests/test_model.py).
+
 Divider of the specified gain-of-two buffer
 -------------------------------------------
 
