@@ -674,28 +674,30 @@ The bypass opening late at fs, 0 C (open)
 In the crossings at fs, 1.8 V, 0 C the bypass opens so late after power-up
 that the ramps of 10 us, 100 us and 1 ms end less than 5 ms after it, and
 benches ``idd`` and ``startup`` (code 0) read it closed. The deck of the
-10 us ramp there (crossings at 54469a0), run again with the timer, the
-supply kick's node and the detector written out, shows why. The detector
-reads good from 5 us on and bad stays low, so the timer is not held by the
-supply condition. The supply kick's node rises to 1.61 V with the supply
-and then falls almost in a straight line, about 0.13 V per ms (1.45 V at 1
-ms, 0.86 V at 5 ms, 0.34 V at 9 ms): its only pull-down is the native with
-its gate on vss, whose zero-VGS current there, about 80 pA on the 16 x 16
-um MIM (near 0.5 pF) and its wiring, sets that slope. While the node stays
-above about 0.35 V the two lvt fingers hold the timer empty against its
-mirror; the timer leaves zero near 9 ms and nears vdd by 11 ms, and the
-bypass gate falls through the switches' threshold at 11.25 ms, 11.24 ms
-after the supply reached 1.8 V. The test-mode kick, on an 8 x 8 um MIM with the same native,
-is empty by 3.5 ms. vfilt sat on vcore throughout, and vref is right; what
-fails is the time the filter stays bypassed. A pull-down that scales with
-the core's current and still holds the kick through the end of a shallow
-dip at slow (see A shallow dip missed by the drawn detector) is not built;
-signoff/pending lists the case (crossings_rearm_fs_cold).
+10 us ramp there (crossings at 54469a0, core extracted), run again with
+the timer, the supply kick's node and the detector written out, shows why.
+The detector reads good from 5 us on and bad stays low, so the timer is
+not held by the supply condition. The supply kick's node rises to 1.61 V
+with the supply and then falls almost in a straight line, about 0.13 V per
+ms (1.45 V at 1 ms, 0.86 V at 5 ms, 0.34 V at 9 ms): its only pull-down is
+the native with its gate on vss, whose zero-VGS current there, about 80 pA
+on the 16 x 16 um MIM (near 0.5 pF) and its wiring, sets that slope. While
+the node stays above about 0.35 V the two lvt fingers hold the timer empty
+against its mirror; the timer leaves zero near 9 ms and nears vdd by 11
+ms, and the bypass gate falls through the switches' threshold at 11.25 ms,
+11.24 ms after the supply reached 1.8 V. The test-mode kick, on an 8 x 8
+um MIM with the same native, is empty by 3.5 ms. vfilt sat on vcore
+throughout, and vref is right; what fails is the time the filter stays
+bypassed. A pull-down that scales with the core's current and still holds
+the kick through the end of a shallow dip at slow (see A shallow dip
+missed by the drawn detector) is not built; signoff/pending lists the case
+(crossings_rearm_fs_cold).
 
 Loop gain probed too high at fs, 0 C
 ------------------------------------
 
-In the crossings at ee9632a and again at 8734e70, bench ``stab`` stopped at
+In the crossings at ee9632a and again at 8734e70 (run with a test file
+edited and not yet committed; core extracted), bench ``stab`` stopped at
 fs, 1.8 V, 0 C with 200 nA of load: "loop gain measure failed". The deck
 of the second run, run again with the kit's spinit and the phase at the
 sweep's first point printed, gave a DC gain of 122 dB, a unity-gain
@@ -705,8 +707,8 @@ check allows 10. The loop's gain put its dominant pole below the sweep's
 start, so the check read the pole's phase as a probe of the wrong sign.
 The sweep now starts at 10 uHz (phase -1.2 degrees there); its points
 above 100 uHz fall where they did, so every figure at the other corners
-stays the same (the two runs without load at fs, 0 C read 63.4 and
-61.7 degrees both ways).
+stays the same (the two runs without load at fs, 0 C read 63.4 and 61.7
+degrees both ways).
 
 Time step of the supply events
 ------------------------------
@@ -714,9 +716,10 @@ Time step of the supply events
 Benches ``ramp`` and ``dip`` run with a largest time step of 1 us, and
 ramps of 10 ms and longer with 2.5 us. The decks of ``signoff sim`` at
 609b993 (the 1 ms ramp and both stalls at slow and fast, and the crossing
-runs at sf, 1.8 V, 27 C) ran again with ngspice and the kit's spinit, the
-largest step changed and nothing else, and bench ``ramp``'s post read each.
-With the step quartered the verdict of every row is the same:
+runs at sf, 1.8 V, 27 C; core extracted, other blocks on schematics) ran
+again with ngspice and the kit's spinit, the largest step changed and
+nothing else, and bench ``ramp``'s post read each. With the step quartered
+the verdict of every row is the same:
 
 .. list-table::
    :header-rows: 1

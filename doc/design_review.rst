@@ -63,12 +63,12 @@ First review
      - Between sf and fs vcore moves by about +70 and -75 mV, beyond the
        trim range, and CI at tt, ss and ff shows none of it.
      - high
-     - The crossings were run once outside CI (``make crossings``, core
-       extracted). The search saturates at sf (code 0, vref 0.734 to
-       0.747 V) and at fs (code 63, 0.645 to 0.655 V), and tc_box is 234
-       and 222 ppm/C there. With the kit's process statistics and
-       mismatch, 100 samples at 27 C, all trim into the window (0.6974 to
-       0.7011 V, sigma 0.79 mV) and none saturates, so the process draw is
+     - The crossings run outside CI (``make crossings`` at 54469a0, core
+       extracted). The search saturates at sf (code 0, vref 0.737 to
+       0.749 V) and at fs (code 63, 0.648 to 0.658 V), and tc_box is 229.5
+       and 215.5 ppm/C there. With the kit's process statistics and
+       mismatch, 100 samples at 27 C, all trim into the window (0.69713 to
+       0.70095 V, sigma 0.90 mV) and none saturates, so the process draw is
        far narrower than sf and fs. A coarse trim is the first mode beyond
        the specification.
      - ``make crossings`` (doc/crossings.rst); listed in signoff/pending as
@@ -209,8 +209,9 @@ doc/crossings.rst, at the same commit.
      - No coarse trim in this circuit. The trim saturates at sf and fs as
        in finding 5. The process statistics with mismatch give a trim yield
        of 100 of 100 samples, and 300 mismatch samples at typical all trim
-       into the window (0.6966 to 0.7013 V, sigma 0.88 mV, largest code
-       step 0.84 %) (doc/crossings.rst).
+       into the window (0.69564 to 0.70111 V, sigma 0.92 mV, largest code
+       step 0.84 %; ``make mismatch`` at 8734e70, core extracted;
+       doc/crossings.rst).
      - ``make crossings`` (doc/crossings.rst); signoff/pending
        ``crossings_trim_saturation``
    * - 13
