@@ -448,7 +448,7 @@ with a mean of 0.69896 V and a sigma of 0.916 mV, every sample within the
 window, and a largest code step of 0.7354 to 0.8382 %. The 30 mismatch
 samples of the CI run give 0.69674 to 0.70106 V and 0.74 to 0.84 %.
 The model sweep (Model sweep, ``make model-sweep`` with its fits at
-693190c and 1,000 draws from the spreads of these runs) trims 1,000 of
+ded5935 and 1,000 draws from the spreads of these runs) trims 1,000 of
 1,000 draws, at 0.69907 V with a sigma of 0.82 mV.
 
 The crossings (Crossings and mismatch, ``make crossings`` at 54469a0, core
