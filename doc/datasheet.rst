@@ -163,7 +163,7 @@ their schematics with estimated wire loads. The corners are tt (1.8 V,
      - 59.8 dB
      - 30 dB
    * - vref's least supply rejection
-     - 10 Hz to 1 MHz
+     - 10 Hz to 1 MHz, 10 pF, no DC load
      - 44.2 dB
      - 44.1 dB
      - 43.0 dB
@@ -175,7 +175,7 @@ their schematics with estimated wire loads. The corners are tt (1.8 V,
      - 61.9 deg
      - 45 deg
    * - Start-up to 1 %
-     - 100 us supply ramp, code 13
+     - 100 us supply ramp, code 13, no DC load
      - 0.10 ms
      - 1.15 ms
      - 0.08 ms
@@ -223,7 +223,7 @@ their schematics with estimated wire loads. The corners are tt (1.8 V,
      - 0.700 V
      - at least 0.25 V
    * - Settling after a dip to 0.4 V
-     - 200 us dip, to 1 %
+     - 200 us dip, to 1 %, code 0, no DC load, 5 ms after power-up
      - 0.23 ms
      - 0.25 ms
      - 0.22 ms
@@ -283,7 +283,7 @@ their schematics with estimated wire loads. The corners are tt (1.8 V,
      - 20.2 uV rms
      - 20 uV rms (aim)
    * - vref noise, estimate from .noise
-     - 10 Hz to 100 kHz
+     - 10 Hz to 100 kHz, no DC load
      - 97.7 uV rms
      - 77.2 uV rms
      - 99.0 uV rms
@@ -319,6 +319,12 @@ are silent in transient; the 0.1 to 10 Hz band misses its aim of
 20 uV rms at every corner. The DC load is specified at 200 nA, and the
 whole circuit sources at least 30.8 uA at every corner before vref has
 fallen 1 %. The phase margin is the least of four cases at each corner.
+
+Start-up lengthens as the code falls, and the slow corner trims below code
+13, so its start-up at its own code is longer than the row's; at code 0
+start-up at slow fails the 2 ms limit. Settling after a dip likewise takes
+longer at slow at the code that corner trims to, with DC load, than the
+row's figure at code 0 with none.
 
 Supply events
 -------------
@@ -430,7 +436,7 @@ run at 4b88905.
 
 .. figure:: rejection.png
 
-   Supply rejection at vref, vfilt and vcore against frequency at tt, slow and fast, normal mode, code 13 (bench psr).
+   Supply rejection at vref, vfilt and vcore against frequency at tt, slow and fast, normal mode, code 13, 10 pF, no DC load (bench psr).
 
 .. figure:: startup.png
 
@@ -602,5 +608,10 @@ Limitations
 - At 1.6 V and 70 C the supply-good detector holds the bypass closed from
   about code 50 up at sf and ss, codes that those corners never trim to
   (design notes, The detector at the low supply, hot).
+- vref's least supply rejection from 10 Hz to 1 MHz meets its aim of
+  40 dB at 10 pF with no DC load, and misses it with the allowed 200 nA DC
+  load or with no load capacitor. vref noise from 10 Hz to 100 kHz meets
+  its aim of 150 uV rms with no DC load, and misses it at slow with the
+  allowed 200 nA DC load.
 - Only the core is drawn and extracted.
 - signoff/pending lists every item that is open, with its reason.

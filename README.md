@@ -97,7 +97,7 @@ doc/datasheet.rst gives every corner and every supply event.
 | Line sensitivity, 1.6 to 2.0 V | at most 1 %/V | 0.448 %/V | 0.455 %/V (fast) | met |
 | Supply rejection at 100 kHz at vfilt | at least 30 dB | 53.2 dB | 53.2 dB (tt) | met |
 | Buffer phase margin into 10 pF, mux off and on, 0 and 200 nA load | at least 45 deg | 60.9 deg | 59.1 deg (slow) | met |
-| Settling to 1% after a 100 us supply ramp | at most 2 ms | 0.10 ms | 1.15 ms (slow) | met |
+| Settling to 1% after a 100 us supply ramp, code 13, no DC load | at most 2 ms | 0.10 ms | 1.15 ms (slow) | met |
 | Model's trimmed vref against the whole circuit | at most 0.5 % | 0.020 % | 0.027 % (fast) | met |
 | Logic bench around the model, failures | 0 | 0 of 240 checks | tt only | met |
 | Outputs unknown after reset in Icarus | 0 | 0 | tt only | met |
@@ -109,7 +109,7 @@ doc/datasheet.rst gives every corner and every supply event.
 | Filter's own attenuation at 100 kHz (project row) | at least 20 dB | 35.8 dB | 35.5 dB (fast) | met |
 | vfilt less vcore at DC, junction leakage alone, 0 and 70 C (project row) | at most 0.5 mV | 0.086 mV | 0.132 mV (slow) | met |
 | Move of that offset between gmin 1e-15 and 1e-16 S (project row) | at most 50 uV | 20.4 uV | 36.1 uV (slow) | met |
-| Settling after a dip to 0.4 V for 200 us (project row) | at most 2 ms | 0.23 ms | 0.25 ms (slow) | met |
+| Settling after a dip to 0.4 V for 200 us, code 0, no DC load, 5 ms after power-up (project row) | at most 2 ms | 0.23 ms | 0.25 ms (slow) | met |
 | Settling after a code step from 0 to 13 (project row) | at most 2 ms | 0.02 ms | 0.16 ms (slow) | met |
 | Step in vref when test_en falls (project row) | at most 0.5 mV | 0.013 mV | 0.150 mV (slow) | met |
 | DC load sourced with vref within 1%, whole circuit (project row) | at least 200 nA | 61.7 uA | 30.8 uA (slow) | met |
@@ -123,10 +123,10 @@ doc/datasheet.rst gives every corner and every supply event.
 | Falling trip less vcore (project row) | at least 0.25 V | 0.644 V | 0.556 V (slow) | met |
 | Supply events: vref within 1% of its DC value over the tail, 13 events (project rows) | at most 1 % | 0.20 % | 0.42 % (slow, 10 ms ramp) | met |
 | Supply events: vfilt less vcore as the bypass opens, 13 events (project rows) | at most 1.4 mV | 0.11 mV | 0.11 mV (tt, 100 ms ramp) | met |
-| vref's least supply rejection, 10 Hz to 1 MHz (aim) | at least 40 dB | 44.2 dB | 43.0 dB (fast) | met (aim) |
+| vref's least supply rejection, 10 Hz to 1 MHz, 10 pF, no DC load (aim) | at least 40 dB | 44.2 dB | 43.0 dB (fast) | met (aim) at 10 pF with no DC load; missed with the allowed 200 nA DC load or with no load capacitor |
 | Supply current at every corner (stretch aim) | at most 1 uA | 0.218 uA | 2.62 uA (fast) | missed (stretch) |
 | vref noise 0.1 to 10 Hz, estimate from .noise (stretch) | at most 20 uV rms | 25.9 uV rms | 25.9 uV rms (tt) | missed (stretch) |
-| vref noise 10 Hz to 100 kHz, estimate from .noise (stretch) | at most 150 uV rms | 97.7 uV rms | 99.0 uV rms (fast) | met (stretch) |
+| vref noise 10 Hz to 100 kHz, estimate from .noise, no DC load (stretch) | at most 150 uV rms | 97.7 uV rms | 99.0 uV rms (fast) | met (stretch) with no DC load; missed at slow with the allowed 200 nA DC load |
 
 The same run caught every planted fault: the filter's MIM returned to vdd
 (by the supply rejection), the trim switches of bits 3 and 4 crossed (by the
