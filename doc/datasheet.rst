@@ -320,11 +320,10 @@ are silent in transient; the 0.1 to 10 Hz band misses its aim of
 whole circuit sources at least 30.8 uA at every corner before vref has
 fallen 1 %. The phase margin is the least of four cases at each corner.
 
-Start-up lengthens as the code falls, and the slow corner trims below code
-13, so its start-up at its own code is longer than the row's; at code 0
-start-up at slow fails the 2 ms limit. Settling after a dip likewise takes
-longer at slow at the code that corner trims to, with DC load, than the
-row's figure at code 0 with none.
+Start-up lengthens as the code falls, the slow corner trims below code 13,
+and at code 0 start-up at slow fails the 2 ms limit. At slow, at the code
+that corner trims to and with DC load, settling after a dip takes longer
+than its row gives.
 
 Supply events
 -------------
